@@ -1,0 +1,26 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlists logic test check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+$(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/$(@D) $<
+	@test -s $@
+
+test: all
+	tclsh tests/run.tcl
+
+check: all
+	signoff run signoff/haytap.toml
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf $(BUILD)
