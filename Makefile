@@ -7,6 +7,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 all: netlists logic
 
+-include mk/*.mk
+
 netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem
