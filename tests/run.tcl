@@ -25,9 +25,11 @@ configure -verbose {} -singleproc 1
 namespace forget ::tcltest::test
 proc test {name args} {
     global passed failed missed misses failures
-    set before $::tcltest::numTests(Failed)
+    set before [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
     uplevel 1 [list ::tcltest::test $name {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
+
+    # a skipped case counts as failed, because a check that can't run is no pass
+    if {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped) > $before} {
         if {$name in $misses} {incr missed} else {incr failed; lappend failures $name}
     } else {
         incr passed

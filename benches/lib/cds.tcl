@@ -1,0 +1,94 @@
+namespace eval cds {
+    variable lsb_volts 195.3125e-6
+    variable lsb_seconds 625e-12
+    variable span_target 3072
+    variable trim_bits 6
+}
+
+# code of one CDS pair from the ramp starts and the comparator stops, in LSB
+proc cds::pair_code {reset_start reset_stop signal_start signal_stop} {
+    variable lsb_seconds
+    foreach time [list $reset_start $reset_stop $signal_start $signal_stop] {
+        if {![string is double -strict $time]} {error "crossing time '$time' is not a number"}
+    }
+    if {$reset_stop <= $reset_start || $signal_stop <= $signal_start} {
+        error "a stop comes before its ramp start"
+    }
+    return [expr {(($signal_stop - $signal_start) - ($reset_stop - $reset_start)) / $lsb_seconds}]
+}
+
+# trim search: most significant bit first, keep a bit while the code stays above
+# the target, then the nearer of the two neighbours; convert is a command prefix
+# taking a trim code and returning the span code (a missing stop as a large code)
+proc cds::search {convert} {
+    variable span_target
+    variable trim_bits
+    set trim 0
+    set codes [dict create]
+    for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$trim | (1 << $bit)}]
+        set code [{*}$convert $trial]
+        dict set codes $trial $code
+        if {$code > $span_target} {set trim $trial}
+    }
+
+    # neighbours
+    set upper [expr {$trim + 1}]
+    set maximum [expr {(1 << $trim_bits) - 1}]
+    foreach candidate [list $trim $upper] {
+        if {$candidate > $maximum} continue
+        if {![dict exists $codes $candidate]} {
+            dict set codes $candidate [{*}$convert $candidate]
+        }
+    }
+    set best $trim
+    if {$upper <= $maximum} {
+        set below [expr {abs([dict get $codes $trim] - $span_target)}]
+        set above [expr {abs([dict get $codes $upper] - $span_target)}]
+        if {$above < $below} {set best $upper}
+    }
+    return [list $best [dict get $codes $best] $codes]
+}
+
+# 13-bit two's complement code from its bits, least significant first
+proc cds::code_from_bits {bits} {
+    if {[llength $bits] != 13} {error "expected 13 code bits, got [llength $bits]"}
+    set code 0
+    set weight 1
+    foreach bit $bits {
+        if {$bit ni {0 1}} {error "code bit '$bit' is not 0 or 1"}
+        incr code [expr {$bit * $weight}]
+        set weight [expr {$weight * 2}]
+    }
+    if {$code >= 4096} {incr code -8192}
+    return $code
+}
+
+# logic level of a sampled voltage; a level between the thresholds is an error
+proc cds::level {voltage supply} {
+    if {![string is double -strict $voltage]} {error "level '$voltage' is not a number"}
+    if {$voltage > 0.7 * $supply} {return 1}
+    if {$voltage < 0.3 * $supply} {return 0}
+    error "level $voltage V is neither high nor low at $supply V"
+}
+
+# ideal CDS code of the column's own settled step
+proc cds::ideal_code {reset_level signal_level} {
+    variable lsb_volts
+    foreach level [list $reset_level $signal_level] {
+        if {![string is double -strict $level]} {error "column level '$level' is not a number"}
+    }
+    return [expr {($reset_level - $signal_level) / $lsb_volts}]
+}
+
+# worst magnitude of code against ideal over a list of {code ideal} pairs
+proc cds::worst_error {pairs} {
+    if {![llength $pairs]} {error "no conversions to judge"}
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair code ideal
+        set error [expr {abs($code - $ideal)}]
+        if {$error > $worst} {set worst $error}
+    }
+    return $worst
+}

@@ -1,0 +1,51 @@
+namespace eval ngspice {}
+
+# run one deck in batch mode, return its log; any simulator error is fatal
+proc ngspice::run {deck log} {
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]"
+    }
+    foreach pattern {{*Error*} {*error on line*} {*simulation(s) aborted*} {*doAnalyses: *} {*Timestep too small*}} {
+        foreach line [split $text \n] {
+            if {[string match -nocase $pattern $line] && ![string match -nocase "*error = 7*" $line]} {
+                error "ngspice reported on [file tail $deck]: [string trim $line]"
+            }
+        }
+    }
+    return $text
+}
+
+# "name = number" lines of a log, as a dict
+proc ngspice::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# values of the named figures, in order; a missing one is an error
+proc ngspice::require {figures args} {
+    set values {}
+    foreach name $args {
+        if {![dict exists $figures $name]} {
+            error "figure $name missing from the simulation log"
+        }
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
+# a deck's text written to a file in the run folder
+proc ngspice::write {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}

@@ -1,0 +1,86 @@
+source [file join $::root benches lib cds.tcl]
+
+# model converter: slope in proportion to the trim current, span code 3072 at gain 1
+proc span_model {gain trim} {
+    return [expr {3072.0 * $gain / (0.8 + 0.00625 * $trim) }]
+}
+
+test cds-pair-known {a 150 mV step is 768 LSB, 480 ns later} -body {
+    format %.3f [cds::pair_code 100e-9 260e-9 500e-9 1140e-9]
+} -result 768.000
+
+test cds-pair-sign {swapping the conversions negates the code} -body {
+    format %.3f [cds::pair_code 500e-9 1140e-9 100e-9 260e-9]
+} -result -768.000
+
+test cds-pair-order {a stop ahead of its start is refused} -body {
+    cds::pair_code 100e-9 50e-9 500e-9 1140e-9
+} -returnCodes error -match glob -result {*before*}
+
+test cds-pair-garbled {a missing crossing is refused} -body {
+    cds::pair_code 100e-9 {} 500e-9 1140e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test cds-search-nominal {a nominal ramp searches to 32} -body {
+    lindex [cds::search {span_model 1.0}] 0
+} -result 32
+
+test cds-search-slow {a ramp 10 % slow needs a higher trim} -body {
+    lassign [cds::search {span_model 1.1}] trim code
+    list $trim [expr {abs($code - 3072) < 0.5 * 3072 * 0.00625 / 0.88 + 1}]
+} -result {48 1}
+
+test cds-search-fast {a ramp 10 % fast needs a lower trim} -body {
+    lindex [cds::search {span_model 0.9}] 0
+} -result 16
+
+test cds-search-nearer {the nearer neighbour wins either way} -body {
+    # gain chosen so the code at trim 40 lies just above target and 41 well below
+    set low [lindex [cds::search {span_model 1.0530}] 0]
+    set high [lindex [cds::search {span_model 1.0545}] 0]
+    list $low $high
+} -result {40 41}
+
+test cds-search-edge {a ramp too slow for the range ends at 63} -body {
+    lindex [cds::search {span_model 1.6}] 0
+} -result 63
+
+test cds-code-positive {bits to a positive code} -body {
+    cds::code_from_bits {0 0 0 0 0 0 0 0 1 1 0 0 0}
+} -result 768
+
+test cds-code-full {saturated code} -body {
+    cds::code_from_bits {1 1 1 1 1 1 1 1 1 1 1 1 0}
+} -result 4095
+
+test cds-code-negative {sign bit set} -body {
+    cds::code_from_bits {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result -1
+
+test cds-code-short {a missing bit is refused} -body {
+    cds::code_from_bits {0 1 0}
+} -returnCodes error -match glob -result {*13 code bits*}
+
+test cds-level-middle {a level between thresholds is refused} -body {
+    cds::level 0.9 1.8
+} -returnCodes error -match glob -result {*neither*}
+
+test cds-level-both {high and low} -body {
+    list [cds::level 1.75 1.8] [cds::level 0.02 1.8]
+} -result {1 0}
+
+test cds-ideal-known {150 mV down is 768 LSB} -body {
+    format %.2f [cds::ideal_code 1.1 0.95]
+} -result 768.00
+
+test cds-ideal-sign {a column that rises gives a negative code} -body {
+    format %.2f [cds::ideal_code 0.95 1.1]
+} -result -768.00
+
+test cds-worst-order {the worst is found in either order} -body {
+    list [cds::worst_error {{770 768.0} {760 768.0}}] [cds::worst_error {{760 768.0} {770 768.0}}]
+} -result {8.0 8.0}
+
+test cds-worst-empty {no conversions is an error} -body {
+    cds::worst_error {}
+} -returnCodes error -match glob -result {*no conversions*}
