@@ -3,16 +3,22 @@ namespace eval ngspice {}
 # run one deck in batch mode, return its log; any simulator error is fatal
 proc ngspice::run {deck log} {
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
     if {$status} {
         error "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]"
     }
+    return [check [file tail $deck] $log]
+}
+
+# the log of a finished run, refused where the simulator reported an error
+proc ngspice::check {name log} {
+    if {![file exists $log]} {error "no log from $name"}
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
     foreach pattern {{*Error*} {*error on line*} {*simulation(s) aborted*} {*doAnalyses: *} {*Timestep too small*}} {
         foreach line [split $text \n] {
             if {[string match -nocase $pattern $line] && ![string match -nocase "*error = 7*" $line]} {
-                error "ngspice reported on [file tail $deck]: [string trim $line]"
+                error "ngspice reported on $name: [string trim $line]"
             }
         }
     }

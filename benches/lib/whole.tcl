@@ -1,0 +1,248 @@
+namespace eval whole {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable period 10e-9
+}
+
+# models, corner, cells and the hierarchy above them
+proc whole::preamble {title} {
+    variable root
+    global env
+    set lines [list "* $title" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)"]
+    foreach file {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice} {
+        lappend lines ".include $root/$file"
+    }
+    lappend lines "vsupply vdd 0 dc \{vdd\}" "vground vss 0 0" "vpixel vpix 0 dc \{vpix\}"
+
+    # sensor bias: 10 uA drawn from the IP's diode
+    lappend lines "isensor ibias vss 10u" "rsensor ibias vss 100meg"
+    return [join $lines \n]
+}
+
+# a control from a bench waveform through an hd buffer, as the controller would drive it
+proc whole::driven {name points} {
+    set pwl [join $points " "]
+    return [join [list \
+        "v${name}_src ${name}_src vss pwl($pwl)" \
+        "r${name}_src ${name}_src ${name}_in 1k" \
+        "x${name}_drive ${name}_in vss vss vdd vdd $name sky130_fd_sc_hd__buf_2"] \n]
+}
+
+# waveform points for a level that is high over the given windows, in seconds
+proc whole::windows {windows {edge 100e-12}} {
+    set points [list 0 0]
+    foreach window $windows {
+        lassign $window rise fall
+        lappend points [format %.4g $rise] 0 [format %.4g [expr {$rise + $edge}]] \{vdd\}
+        lappend points [format %.4g $fall] \{vdd\} [format %.4g [expr {$fall + $edge}]] 0
+    }
+    return $points
+}
+
+# static trim levels
+proc whole::trim_levels {prefix trim} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($trim >> $bit) & 1 ? "\{vdd\}" : "0"}]
+        lappend lines "v${prefix}$bit ${prefix}${bit}_src vss dc $level" "r${prefix}$bit ${prefix}${bit}_src ${prefix}$bit 1k"
+    }
+    return [join $lines \n]
+}
+
+# calibration references from the sensor, with their source resistance
+proc whole::references {} {
+    return [join {
+        "vcal_high high_src vss dc 1.2"
+        "rcal_high high_src vcal_hi 100"
+        "vcal_low low_src vss dc 0.6"
+        "rcal_low low_src vcal_lo 100"
+    } \n]
+}
+
+# 100 MHz reference, 100 ps edges, through 50 ohm
+proc whole::reference_clock {{delay 5e-9}} {
+    return [join [list \
+        "vref_src ref_src vss pulse(0 \{vdd\} [format %.4g $delay] 100p 100p 4.9n 10n)" \
+        "rref_src ref_src ref_clk 50"] \n]
+}
+
+# the ramp generator, comparator and calibration switches converting the
+# calibration span (vcal_hi at the auto-zero, vcal_lo as the signal) at one trim;
+# the column line and its load are attached with no row selected
+proc whole::span_deck {trim} {
+    set lines [list [preamble "span conversion at trim $trim"]]
+    lappend lines [references] [trim_levels trim $trim]
+    lappend lines [driven az [windows {{0 400e-9}}]]
+    lappend lines [driven ramp_rst [windows {{0 100e-9} {440e-9 460e-9} {760e-9 1060e-9}}]]
+    lappend lines [driven ramp_run [windows {{100e-9 260e-9} {460e-9 760e-9} {1060e-9 3940e-9}}]]
+    lappend lines [driven cal_hi [windows {{0 765e-9}}]]
+    lappend lines [driven cal_lo [windows {{770e-9 3940e-9}}]]
+    lappend lines \
+        "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run ramp ibias vdd vss ramp_gen" \
+        "xcolumn col ramp az cal_hi cal_lo vcal_hi vcal_lo vss vss vss vss vss vss vss vss vss vdd vss" \
+        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped ibias vdd vss column" \
+        "xpixel col vss vss vss vss vpix vdd vss pixel" \
+        ".tran 0.5n 3.95u" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(ramp_run) v(xcolumn.stop)" \
+        "run" \
+        "let signal_stop = -1" \
+        "meas tran reset_start when v(ramp_run)=0.9 rise=2" \
+        "meas tran signal_start when v(ramp_run)=0.9 rise=3" \
+        "meas tran reset_stop when v(xcolumn.stop)=0.9 rise=1 from=470n" \
+        "meas tran signal_stop when v(xcolumn.stop)=0.9 rise=1 from=1070n" \
+        {echo "reset_start_s = $&reset_start"} \
+        {echo "signal_start_s = $&signal_start"} \
+        {echo "reset_stop_s = $&reset_stop"} \
+        {echo "signal_stop_s = $&signal_stop"} \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the loop alone from power-up, loaded by the column's captures
+proc whole::lock_deck {} {
+    set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] [preamble "loop lock from power-up"]]]
+    lappend lines [reference_clock] [trim_levels trim 32]
+    lappend lines [driven start [windows {{300e-9 1}}]]
+    lappend lines [driven ramp_rst [windows {{0 1}}]]
+    lappend lines \
+        "xdll ref_clk start ibias ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7" \
+        "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vcp vcn vdd vss dll" \
+        "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst vss ramp ibias vdd vss ramp_gen" \
+        "xfront ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss" \
+        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped vdd vss column_front" \
+        ".tran 0.1n 3.5u" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(vcp) v(vcn) v(ref) v(tapn7)" \
+        "run" \
+        "meas tran vcp_end find v(vcp) at=3.5u" \
+        "meas tran vcn_end find v(vcn) at=3.5u" \
+        "meas tran lock_error when v(tapn7)=0.9 rise=last" \
+        "meas tran ref_edge when v(ref)=0.9 rise=last" \
+        {let lock_error_ps = (lock_error - ref_edge) * 1e12} \
+        {echo "vcp_locked = $&vcp_end"} \
+        {echo "vcn_locked = $&vcn_end"} \
+        {echo "lock_offset_ps = $&lock_error_ps"} \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the whole column from the locked control pair, one row, until code_valid
+proc whole::row_deck {trim control pd_drop vvp stop_time} {
+    lassign $control vcp vcn
+    set lines [list [preamble "whole column, one row from lock"]]
+    lappend lines [reference_clock] [references] [trim_levels trim_in $trim]
+    lappend lines [driven trim_load [windows {{0 1}}]]
+    lappend lines [driven rst_n [windows {{30e-9 1}}]]
+    lappend lines [driven row_start [windows {{0 1}}]]
+    lappend lines [driven sel [windows {{0 1}}]]
+    lappend lines [logic::wrapper $vvp]
+    lappend lines \
+        "xip ref_clk start ibias col vcal_hi vcal_lo" \
+        "+ trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo clr arm" \
+        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped ref vcp vcn vdd vss haytap" \
+        "xlogic ref rst_n row_start trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load" \
+        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped" \
+        "+ start trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo pix_rst pix_tx load_en clr arm" \
+        "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code_valid ready vdd vss haytap_logic" \
+        "xpixel col pix_rst pix_tx sel load_en vpix vdd vss pixel" \
+        ".ic v(vcp)=$vcp v(vcn)=$vcn v(xpixel.pd)=\{vpix * 2 / 3 - $pd_drop\}" \
+        ".tran 0.1n $stop_time" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(col) v(arm) v(pix_rst) v(code_valid) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)" \
+        "run" \
+        "meas tran valid_time when v(code_valid)=0.9 rise=1" \
+        "meas tran row_begin when v(pix_rst)=0.9 rise=1" \
+        "meas tran reset_level find v(col) when v(arm)=0.9 fall=1" \
+        "meas tran signal_level find v(col) when v(arm)=0.9 fall=2" \
+        {let sample_time = valid_time + 1e-9} \
+        {meas tran supply_current avg i(vsupply) from=$&row_begin to=$&valid_time}
+    for {set bit 0} {$bit < 13} {incr bit} {
+        lappend lines "meas tran code_bit$bit find v(code$bit) at=\$&sample_time" "echo \"code_level$bit = \$&code_bit$bit\""
+    }
+    lappend lines \
+        {echo "valid_time_s = $&valid_time"} \
+        {echo "row_begin_s = $&row_begin"} \
+        {echo "reset_level_v = $&reset_level"} \
+        {echo "signal_level_v = $&signal_level"} \
+        {echo "supply_current_a = $&supply_current"} \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# one span conversion: the code from the crossing times, a missing signal stop as full scale
+proc whole::span_code {trim} {
+    global env
+    set deck [ngspice::write $env(SIGNOFF_DIR)/span_$trim.sp [span_deck $trim]]
+    set figures [ngspice::figures [ngspice::run $deck $env(SIGNOFF_DIR)/span_$trim.log]]
+    lassign [ngspice::require $figures reset_start_s reset_stop_s signal_start_s signal_stop_s] \
+        reset_start reset_stop signal_start signal_stop
+    if {$signal_stop < 0} {
+        set code 4608.0
+    } else {
+        set code [cds::pair_code $reset_start $reset_stop $signal_start $signal_stop]
+    }
+    puts "span trim $trim: [format %.2f $code]"
+    return $code
+}
+
+# the loop's lock alone; returns the control pair
+proc whole::lock {} {
+    global env
+    set deck [ngspice::write $env(SIGNOFF_DIR)/lock.sp [lock_deck]]
+    set figures [ngspice::figures [ngspice::run $deck $env(SIGNOFF_DIR)/lock.log]]
+    lassign [ngspice::require $figures vcp_locked vcn_locked lock_offset_ps] vcp vcn offset
+    puts "lock: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, last edge offset [format %.1f $offset] ps"
+    return [list $vcp $vcn]
+}
+
+# the logic with a short lock wait, because the whole-column runs start from a locked loop
+proc whole::logic_image {} {
+    variable root
+    global env
+    set image $env(SIGNOFF_DIR)/haytap_logic.vvp
+    exec iverilog -g2012 -Phaytap_logic.LOCK_WAIT=8 -s haytap_logic -o $image \
+        {*}[lsort [glob $root/rtl/*.sv]] 2>@1
+    return $image
+}
+
+# start a whole-column row in the background; returns its deck and log
+proc whole::start_row {name trim control pd_drop image stop_time} {
+    global env
+    set deck [ngspice::write $env(SIGNOFF_DIR)/$name.sp [row_deck $trim $control $pd_drop $image $stop_time]]
+    set log $env(SIGNOFF_DIR)/$name.log
+    file delete $log.status
+    exec sh -c "ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$log.status'" &
+    return [list $deck $log]
+}
+
+# wait for a row started by start_row and read its result
+proc whole::finish_row {job} {
+    global env
+    lassign $job deck log
+    while {![file exists $log.status]} {after 5000}
+    after 200
+    set handle [open $log.status]
+    set status [string trim [read $handle]]
+    close $handle
+    if {$status ne "0"} {error "ngspice exited with $status on [file tail $deck]"}
+    set text [ngspice::check [file tail $deck] $log]
+    set figures [ngspice::figures $text]
+    set levels [ngspice::require $figures code_level0 code_level1 code_level2 code_level3 code_level4 \
+        code_level5 code_level6 code_level7 code_level8 code_level9 code_level10 code_level11 code_level12]
+    set bits {}
+    foreach level $levels {lappend bits [cds::level $level $env(SIGNOFF_VDD)]}
+    lassign [ngspice::require $figures reset_level_v signal_level_v supply_current_a valid_time_s row_begin_s] \
+        reset signal current valid begin
+    return [dict create code [cds::code_from_bits $bits] ideal [cds::ideal_code $reset $signal] \
+        step_mv [expr {($reset - $signal) * 1e3}] power_mw [expr {-$current * $env(SIGNOFF_VDD) * 1e3}] \
+        row_us [expr {($valid - $begin) * 1e6}]]
+}
