@@ -30,8 +30,8 @@ cline_mid line_mid vss 1p
 rline_b line_mid col 1k
 cline_end col vss 0.5p
 
-* column load, 5 uA, off while load_en is low
-iref vpix bias_load 5u
+* column load, 8 uA, off while load_en is low
+iref vpix bias_load 8u
 xdiode bias_load bias_load vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload load_tail bias_load vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable line_top load_en load_tail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reviewers who had only the
+specification and the plan. Each finding below is a failing case worked by hand.
+The table gives its severity, what was changed, and the test or run that covers
+it now. A finding marked open has no covering test yet and stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A stop just after a rising reference edge was counted one period late
+       by the half-period copy of the first counter bit, 16 LSB high. Steps on
+       the 16-LSB grid hide it.
+     - The raw stop captures counter bit 0 (``bit0cap``). The back end takes
+       the parity from that capture for fine codes 4 to 11 and from the
+       falling-edge decision near the period ends.
+     - Icarus stop sweep over one period in 1-LSB steps, both conversions
+       (``tests/logic_test.tcl``); ``transfer`` with its 153 mV row.
+   * - R2
+     - serious
+     - A stop inside the clock gate's aperture passed a runt clock, so a
+       ripple bit toggled twice (127 read as 129).
+     - The stop is registered on the falling reference edge ahead of the
+       glitch-free gate, which then changes only in the low phase.
+     - Icarus stop sweep; transistor run ``front_stop`` (row
+       ``front_stop_codes``) stepping the stop across a rising edge.
+   * - R3
+     - serious
+     - Steps of 800 mV and more wrapped to negative codes, and a pixel below
+       0.4 V gave no stop and random fine bits.
+     - Nine counter bits, S − R saturated at +4095, a missing stop read as
+       full scale, captures closed at the end of the window.
+     - Icarus column_back cases at 800, 850 and 950 mV and with no stop.
+   * - R4
+     - serious
+     - Half a trim step of gain (0.31 %) is 12.5 LSB at 780 mV, so a 10 LSB
+       row there cannot be met by design.
+     - The typical transfer row uses a dark and a 153 mV row. Full scale is
+       judged on the model's INL and gain and on the logic cases.
+     - ``transfer``; model rows (open, the model is not built).
+   * - R5
+     - serious
+     - A stopped reference drives the line to its slowest end. Beyond 15 ns
+       the loop relocks at 1.5 periods and every fine code is wrong.
+     - A floor current in dll_bias bounds the slowest line.
+     - ``dll_range`` (row ``line_slowest``) at every corner. The relock run
+       from the slowest end is open.
+   * - R6
+     - serious
+     - With the first stage's pole near 540 MHz the comparator's noise to
+       1 GHz was about 390 uV at col.
+     - A pole near 20 MHz at the first preamplifier's outputs, noise
+       bandwidth at most 30 MHz.
+     - ``comparator_noise``; ``az_loop`` with the added pole.
+   * - R7
+     - serious
+     - The worst of 480 intervals exceeded the mismatch share one time in
+       three, and the lock error had no share.
+     - Budget re-split (mismatch 100 ps, duty and end loading 50 ps, lock
+       error 35 ps); the bench drives the line through ref_buf.
+     - ``phase_spacing``, 30 samples a corner.
+   * - R8
+     - serious
+     - With the filter held at a rail the slow_cold loop needed about 5.4 us
+       to lock.
+     - The filter is held at the minimum-delay edge of the replica pair's
+       linear range; loop gain 0.08 to 0.5 a cycle.
+     - ``dll_lock`` at every corner, with the control pair written for a plot.
+   * - R9
+     - serious
+     - Three whole rows of about 800 transistors in one run take about 47
+       minutes of CPU.
+     - Benches lock the loop alone, start the column from the locked control
+       pair and end a row at code_valid; transfer runs its two rows side by
+       side.
+     - The bench times that CI prints.
+   * - R10
+     - minor
+     - An ibias set by a poly resistor (±15 %) needs trim codes beyond 63 at
+       slow_cold.
+     - ibias is specified at 10 uA ± 3 %; the trim budget is MIM 11.5 %,
+       ibias 3 %, mirror 3 %, margin 2.5 %.
+     - Open: the crossing runs of the search with ibias at ± 3 % are not
+       made yet.
+   * - R11
+     - serious
+     - A transmission gate in series with col has an on-resistance near 1 Mohm
+       at slow_cold, so the signal level does not settle.
+     - No switch in series between col and the comparator; every switch sized
+       for at most 20 kohm over its own levels at slow_cold.
+     - ``switches`` (row ``switch_on_resistance``) at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - During calibration the column load current flows through the closed
+       calibration switch, so the span shrinks (525 mV for 600 mV with 5 uA
+       and 20 kohm) and the search trims the ramp 12.5 % slow. A bench that
+       searches on ramp_gen and the comparator alone cannot see it.
+     - The controller's ``load_en`` turns the column load off outside rows,
+       and the search in ``cds`` and ``transfer`` converts the span through
+       cal_switch with the column line and its load attached.
+     - ``cds``, ``transfer``.
+   * - S2
+     - serious
+     - Stuck tap captures give an 8-bit converter that still passes the dark,
+       150 mV and 153 mV rows, because those steps lie on or near the 16-LSB
+       grid.
+     - A transistor sweep of the stop over one period in 1-LSB steps, with
+       every decoded code within 2 LSB.
+     - ``front_stop`` with bench taps. A run fed by the locked line is open.
+   * - S3
+     - serious
+     - ref_buf's allowed ±0.5 % duty error moves the wrap interval by about
+       94 ps, which with mismatch and lock error exceeds 188 ps. ref_clk had
+       no duty tolerance.
+     - See the DLL notes: ref_clk's duty tolerance is stated in the port table
+       and ``phase_spacing`` runs at both ends of it.
+     - ``phase_spacing``.
+   * - S4
+     - serious
+     - A bright pixel that misses its reset stop reads full scale twice, so
+       S − R is 0 and it comes out black.
+     - A reset conversion with no stop forces the result to +4095.
+     - Icarus column_back cases with and without a signal stop.
