@@ -3,7 +3,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test check clean
+.PHONY: all netlists logic test check row clean
 
 all: netlists logic
 
@@ -23,6 +23,9 @@ test: all
 check: all
 	signoff run signoff/haytap.toml
 	tclsh tests/run.tcl
+
+row: all
+	signoff sim signoff/haytap.toml transfer --corner tt
 
 clean:
 	rm -rf $(BUILD)
