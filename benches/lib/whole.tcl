@@ -4,13 +4,13 @@ namespace eval whole {
 }
 
 # models, corner, cells and the hierarchy above them
-proc whole::preamble {title} {
+proc whole::preamble {title files} {
     variable root
     global env
     set lines [list "* $title" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)"]
-    foreach file {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice} {
+    foreach file $files {
         lappend lines ".include $root/$file"
     }
     lappend lines "vsupply vdd 0 dc \{vdd\}" "vground vss 0 0" "vpixel vpix 0 dc \{vpix\}"
@@ -71,7 +71,7 @@ proc whole::reference_clock {{delay 5e-9}} {
 # calibration span (vcal_hi at the auto-zero, vcal_lo as the signal) at one trim;
 # the column line and its load are attached with no row selected
 proc whole::span_deck {trim} {
-    set lines [list [preamble "span conversion at trim $trim"]]
+    set lines [list [preamble "span conversion at trim $trim" {spice/column.spice benches/pixel.spice}]]
     lappend lines [references] [trim_levels trim $trim]
     lappend lines [driven az [windows {{0 400e-9}}]]
     lappend lines [driven ramp_rst [windows {{0 100e-9} {440e-9 460e-9} {760e-9 1060e-9}}]]
@@ -104,7 +104,7 @@ proc whole::span_deck {trim} {
 
 # the loop alone from power-up, loaded by the column's captures
 proc whole::lock_deck {} {
-    set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] [preamble "loop lock from power-up"]]]
+    set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] [preamble "loop lock from power-up" {spice/dll.spice}]]]
     lappend lines [reference_clock] [trim_levels trim 32]
     lappend lines [driven start [windows {{300e-9 1}}]]
     lappend lines [driven ramp_rst [windows {{0 1}}]]
@@ -135,7 +135,7 @@ proc whole::lock_deck {} {
 # the whole column from the locked control pair, one row, until code_valid
 proc whole::row_deck {trim control pd_drop vvp stop_time} {
     lassign $control vcp vcn
-    set lines [list [preamble "whole column, one row from lock"]]
+    set lines [list [preamble "whole column, one row from lock" {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice}]]
     lappend lines [reference_clock] [references] [trim_levels trim_in $trim]
     lappend lines [driven trim_load [windows {{0 1}}]]
     lappend lines [driven rst_n [windows {{30e-9 1}}]]

@@ -1,0 +1,106 @@
+# run a case deck from tests/cases through ngspice and return its "name = number" lines
+proc run_case {name substitutions} {
+    set handle [open [file join $::root tests cases $name]]
+    set deck [string map [list {$ROOT} $::root {*}$substitutions] [read $handle]]
+    close $handle
+    set folder [file join $::root build tests column]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on $name"
+    }
+    if {[regexp -line {^Error.*$} $output line]} {
+        error "$name: $line"
+    }
+    set figures {}
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {![string is double -strict $value]} {error "$name: $key is not a number"}
+        dict set figures $key $value
+    }
+    if {![dict size $figures]} {error "$name printed no figure"}
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# expected margin of -gain/((1 + s/p1)(1 + s/p2)), found by bisection on the crossing
+proc expected_margin {gain p1 p2} {
+    set low 1e3
+    set high 1e11
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low*$high)}]
+        set magnitude [expr {$gain/sqrt((1 + ($middle/$p1)**2)*(1 + ($middle/$p2)**2))}]
+        if {$magnitude > 1} {set low $middle} else {set high $middle}
+    }
+    expr {180 - (atan($middle/$p1) + atan($middle/$p2))*180/acos(-1)}
+}
+
+# slope change
+test slope_change_two_slopes "300 then 303 V/s gives 1 % of the mean" -body {
+    set figures [run_case slope_windows.sp {SIGNAL a}]
+    list [near [dict get $figures slope_change] 0.995 0.005] \
+        [near [dict get $figures slope_low] 300 0.05] [near [dict get $figures slope_high] 303 0.05]
+} -result {1 1 1}
+
+test slope_change_missing_signal "a node that does not exist gives no figure" -body {
+    run_case slope_windows.sp {SIGNAL missing}
+} -returnCodes error -match glob -result *
+
+# noise bandwidth
+test noise_bandwidth_single_pole "a 1 kHz pole has pi/2 kHz" -body {
+    set figures [run_case bandwidth_rc.sp {SIGNAL b}]
+    near [dict get $figures noise_bandwidth] [expr {acos(-1)/2*1000}] 5
+} -result 1
+
+test noise_bandwidth_missing_signal "a node that does not exist gives no figure" -body {
+    run_case bandwidth_rc.sp {SIGNAL missing}
+} -returnCodes error -match glob -result *
+
+# loop margin and worst of two loops
+set margin_a [expected_margin [expr {1000*10.0/11}] 1e6 11e6]
+set margin_b [expected_margin [expr {100*1e6/(1e6 + 1e3)}] 1e6 [expr {1/(2*acos(-1)*1e3*1e6/(1e6 + 1e3)*1.59155e-12)}]]
+
+test loop_margin_known_loops "two-pole loops against their analytic margins" -body {
+    set figures [run_case loop_two_loops.sp {ORDER {a b}}]
+    list [near [dict get $figures margin_a] $margin_a 0.1] [near [dict get $figures margin_b] $margin_b 0.1] \
+        [near [dict get $figures dc_db_a] 59.172 0.01]
+} -result {1 1 1}
+
+test loop_margin_worst_first "the smaller margin is kept when it comes first" -body {
+    set figures [run_case loop_two_loops.sp {ORDER {a b}}]
+    near [dict get $figures worst_margin] $margin_a 0.1
+} -result 1
+
+test loop_margin_worst_last "the smaller margin is kept when it comes last" -body {
+    set figures [run_case loop_two_loops.sp {ORDER {b a}}]
+    near [dict get $figures worst_margin] $margin_a 0.1
+} -result 1
+
+test loop_margin_positive_feedback "a loop that adds at dc is reported as -180" -body {
+    dict get [run_case loop_positive.sp {}] margin
+} -result -180
+
+test loop_margin_missing_probe "a probe that does not exist gives no figure" -body {
+    run_case loop_two_loops.sp {ORDER {a c}}
+} -returnCodes error -match glob -result *
+
+# lowest and highest, as used for worst resistance and delay spread
+test extremes_rising "values in rising order" -body {
+    set figures [run_case extremes_list.sp {VALUES {2.5 3.75 8.8}}]
+    list [dict get $figures lowest] [dict get $figures highest]
+} -result {2.5 8.8}
+
+test extremes_falling "values in falling order" -body {
+    set figures [run_case extremes_list.sp {VALUES {8.8 3.75 2.5}}]
+    list [dict get $figures lowest] [dict get $figures highest]
+} -result {2.5 8.8}
+
+test extremes_negative "negative values, as delays before the ideal crossing" -body {
+    set figures [run_case extremes_list.sp {VALUES {-1e-9 -3e-9 -2e-9}}]
+    list [expr {[dict get $figures lowest] == -3e-9}] [expr {[dict get $figures highest] == -1e-9}]
+} -result {1 1}
