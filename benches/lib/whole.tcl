@@ -134,6 +134,7 @@ proc whole::lock_deck {} {
 
 # the whole column from the locked control pair, one row, until code_valid
 proc whole::row_deck {trim control pd_drop vvp stop_time} {
+    global env
     lassign $control vcp vcn
     set lines [list [preamble "whole column, one row from lock" {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice}]]
     lappend lines [reference_clock] [references] [trim_levels trim_in $trim]
@@ -141,7 +142,7 @@ proc whole::row_deck {trim control pd_drop vvp stop_time} {
     lappend lines [driven rst_n [windows {{30e-9 1}}]]
     lappend lines [driven row_start [windows {{0 1}}]]
     lappend lines [driven sel [windows {{0 1}}]]
-    lappend lines [logic::wrapper $vvp]
+    lappend lines [logic::wrapper $env(SIGNOFF_VDD) $vvp]
     lappend lines \
         "xip ref_clk start ibias col vcal_hi vcal_lo" \
         "+ trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo clr arm" \
@@ -208,10 +209,8 @@ proc whole::lock {} {
 proc whole::logic_image {} {
     variable root
     global env
-    set image $env(SIGNOFF_DIR)/haytap_logic.vvp
-    exec iverilog -g2012 -Phaytap_logic.LOCK_WAIT=8 -s haytap_logic -o $image \
-        {*}[lsort [glob $root/rtl/*.sv]] 2>@1
-    return $image
+    set sources [lmap name {haytap_logic haytap_ctrl column_back} {file join $root rtl $name.sv}]
+    return [logic::compile $env(SIGNOFF_DIR)/haytap_logic.vvp haytap_logic $sources {-Phaytap_logic.LOCK_WAIT=8}]
 }
 
 # start a whole-column row in the background; returns its deck and log
