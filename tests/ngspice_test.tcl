@@ -23,3 +23,17 @@ test ngspice-run-error {a deck that does not parse fails} -body {
     ngspice::write $dir/broken.sp "* broken\nr1 a\n.tran 1n 2n\n.end"
     ngspice::run $dir/broken.sp $dir/broken.log
 } -returnCodes error -match glob -result {ngspice*}
+
+test ngspice-check-names {a figure whose name holds "error" is no simulator error} -body {
+    set dir [file join $::root build tests]
+    file mkdir $dir
+    ngspice::write $dir/named.log "lock_error          =  3.495151e-06\ncode_error_lsb = 2.5\n"
+    ngspice::figures [ngspice::check named $dir/named.log]
+} -result {lock_error 3.495151e-06 code_error_lsb 2.5}
+
+test ngspice-check-error {a simulator error line is refused} -body {
+    set dir [file join $::root build tests]
+    file mkdir $dir
+    ngspice::write $dir/failed.log "Error: no such vector code_valid\n"
+    ngspice::check failed $dir/failed.log
+} -returnCodes error -match glob -result {*no such vector*}

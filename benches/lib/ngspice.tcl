@@ -15,11 +15,9 @@ proc ngspice::check {name log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    foreach pattern {{*Error*} {*error on line*} {*simulation(s) aborted*} {*doAnalyses: *} {*Timestep too small*}} {
-        foreach line [split $text \n] {
-            if {[string match -nocase $pattern $line] && ![string match -nocase "*error = 7*" $line]} {
-                error "ngspice reported on $name: [string trim $line]"
-            }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:|error on line|simulation\(s\) aborted|timestep too small|^doAnalyses:} $line]} {
+            error "ngspice reported on $name: [string trim $line]"
         }
     }
     return $text

@@ -31,11 +31,16 @@ proc whole::driven {name points} {
 
 # waveform points for a level that is high over the given windows, in seconds
 proc whole::windows {windows {edge 100e-12}} {
-    set points [list 0 0]
+    set points {}
     foreach window $windows {
         lassign $window rise fall
-        lappend points [format %.4g $rise] 0 [format %.4g [expr {$rise + $edge}]] \{vdd\}
-        lappend points [format %.4g $fall] \{vdd\} [format %.4g [expr {$fall + $edge}]] 0
+        if {$rise == 0 && ![llength $points]} {
+            lappend points 0 \{vdd\}
+        } else {
+            if {![llength $points]} {lappend points 0 0}
+            lappend points [format %.9g $rise] 0 [format %.9g [expr {$rise + $edge}]] \{vdd\}
+        }
+        lappend points [format %.9g $fall] \{vdd\} [format %.9g [expr {$fall + $edge}]] 0
     }
     return $points
 }
@@ -106,8 +111,8 @@ proc whole::span_deck {trim} {
 proc whole::lock_deck {} {
     set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] [preamble "loop lock from power-up" {spice/dll.spice}]]]
     lappend lines [reference_clock] [trim_levels trim 32]
-    lappend lines [driven start [windows {{300e-9 1}}]]
-    lappend lines [driven ramp_rst [windows {{0 1}}]]
+    lappend lines [driven start [windows {{300e-9 1e-3}}]]
+    lappend lines [driven ramp_rst [windows {{0 1e-3}}]]
     lappend lines \
         "xdll ref_clk start ibias ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7" \
         "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vcp vcn vdd vss dll" \
@@ -122,12 +127,12 @@ proc whole::lock_deck {} {
         "run" \
         "meas tran vcp_end find v(vcp) at=3.5u" \
         "meas tran vcn_end find v(vcn) at=3.5u" \
-        "meas tran lock_error when v(tapn7)=0.9 rise=last" \
+        "meas tran tapn7_edge when v(tapn7)=0.9 rise=last" \
         "meas tran ref_edge when v(ref)=0.9 rise=last" \
-        {let lock_error_ps = (lock_error - ref_edge) * 1e12} \
+        {let lock_offset = (tapn7_edge - ref_edge) * 1e12} \
         {echo "vcp_locked = $&vcp_end"} \
         {echo "vcn_locked = $&vcn_end"} \
-        {echo "lock_offset_ps = $&lock_error_ps"} \
+        {echo "lock_offset_ps = $&lock_offset"} \
         ".endc" ".end"
     return [join $lines \n]
 }
@@ -138,10 +143,10 @@ proc whole::row_deck {trim control pd_drop vvp stop_time} {
     lassign $control vcp vcn
     set lines [list [preamble "whole column, one row from lock" {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice}]]
     lappend lines [reference_clock] [references] [trim_levels trim_in $trim]
-    lappend lines [driven trim_load [windows {{0 1}}]]
-    lappend lines [driven rst_n [windows {{30e-9 1}}]]
-    lappend lines [driven row_start [windows {{0 1}}]]
-    lappend lines [driven sel [windows {{0 1}}]]
+    lappend lines [driven trim_load [windows {{0 1e-3}}]]
+    lappend lines [driven rst_n [windows {{30e-9 1e-3}}]]
+    lappend lines [driven row_start [windows {{0 1e-3}}]]
+    lappend lines [driven sel [windows {{0 1e-3}}]]
     lappend lines [logic::wrapper $env(SIGNOFF_VDD) $vvp]
     lappend lines \
         "xip ref_clk start ibias col vcal_hi vcal_lo" \
