@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 foreach library {ngspice cds logic whole} {source [file join $here lib $library.tcl]}
 
 # photodiode charge for a step near 150 mV on col
-set step_drop 0.45
+set step_drop 0.38
 
 # trim search on the calibration span
 lassign [cds::search whole::span_code] trim span_code

@@ -15,9 +15,10 @@ rsel sel_drive sel_gate 2k
 erd drain vss vol='v(vpix, vss) * 2 / 3'
 rrd drain drain_pix 100
 
-* photodiode and floating diffusion
-cpd pd vss 4f
-cfd fd vss 2f
+* photodiode and floating diffusion, large enough that junction leakage
+* moves the column by well under an LSB during a conversion
+cpd pd vss 40f
+cfd fd vss 40f
 xtx pd tx_gate fd vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrst drain_pix rst_gate fd vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

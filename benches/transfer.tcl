@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 foreach library {ngspice cds logic whole} {source [file join $here lib $library.tcl]}
 
 # photodiode charge for a step near 153 mV on col, 783 LSB, off the 16-LSB grid
-set step_drop 0.459
+set step_drop 0.387
 
 # trim search, lock, then a dark row and a bright row side by side
 lassign [cds::search whole::span_code] trim span_code

@@ -15,6 +15,9 @@ proc whole::preamble {title files} {
     }
     lappend lines "vsupply vdd 0 dc \{vdd\}" "vground vss 0 0" "vpixel vpix 0 dc \{vpix\}"
 
+    # KLU gave the same span code as the default solver in 0.65 of the time
+    lappend lines ".option klu"
+
     # sensor bias: 10 uA drawn from the IP's diode
     lappend lines "isensor ibias vss 10u" "rsensor ibias vss 100meg"
     return [join $lines \n]
