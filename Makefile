@@ -3,7 +3,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test check row clean
+.PHONY: all netlists logic test check row plots clean
 
 all: netlists logic
 
@@ -26,6 +26,11 @@ check: all
 
 row: all
 	signoff sim signoff/haytap.toml transfer --corner tt
+
+# control pair through lock, from a dll_lock run at tt
+plots: all
+	signoff sim signoff/haytap.toml dll_lock --corner tt
+	gnuplot -e "data='$(BUILD)/signoff/haytap.sim.dll_lock/spec/dll_lock/tt/dll_lock_control.txt'; output='doc/plots/dll_lock_tt.png'; corner='tt'" scripts/plot_lock.gp
 
 clean:
 	rm -rf $(BUILD)
