@@ -61,14 +61,6 @@ test cds-code-short {a missing bit is refused} -body {
     cds::code_from_bits {0 1 0}
 } -returnCodes error -match glob -result {*13 code bits*}
 
-test cds-level-middle {a level between thresholds is refused} -body {
-    cds::level 0.9 1.8
-} -returnCodes error -match glob -result {*neither*}
-
-test cds-level-both {high and low} -body {
-    list [cds::level 1.75 1.8] [cds::level 0.02 1.8]
-} -result {1 0}
-
 test cds-ideal-known {150 mV down is 768 LSB} -body {
     format %.2f [cds::ideal_code 1.1 0.95]
 } -result 768.00
@@ -84,3 +76,7 @@ test cds-worst-order {the worst is found in either order} -body {
 test cds-worst-empty {no conversions is an error} -body {
     cds::worst_error {}
 } -returnCodes error -match glob -result {*no conversions*}
+
+test cds-code-unknown {an unknown bit between the thresholds is refused} -body {
+    cds::code_from_bits {0 0 0 0 0 0 0 0 x 1 0 0 0}
+} -returnCodes error -match glob -result {*not 0 or 1*}

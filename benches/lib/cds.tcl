@@ -64,14 +64,6 @@ proc cds::code_from_bits {bits} {
     return $code
 }
 
-# logic level of a sampled voltage; a level between the thresholds is an error
-proc cds::level {voltage supply} {
-    if {![string is double -strict $voltage]} {error "level '$voltage' is not a number"}
-    if {$voltage > 0.7 * $supply} {return 1}
-    if {$voltage < 0.3 * $supply} {return 0}
-    error "level $voltage V is neither high nor low at $supply V"
-}
-
 # ideal CDS code of the column's own settled step
 proc cds::ideal_code {reset_level signal_level} {
     variable lsb_volts

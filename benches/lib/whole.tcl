@@ -246,7 +246,7 @@ proc whole::finish_row {job} {
     set levels [ngspice::require $figures code_level0 code_level1 code_level2 code_level3 code_level4 \
         code_level5 code_level6 code_level7 code_level8 code_level9 code_level10 code_level11 code_level12]
     set bits {}
-    foreach level $levels {lappend bits [cds::level $level $env(SIGNOFF_VDD)]}
+    foreach level $levels {lappend bits [logic::level $level $env(SIGNOFF_VDD)]}
     lassign [ngspice::require $figures reset_level_v signal_level_v supply_current_a valid_time_s row_begin_s] \
         reset signal current valid begin
     return [dict create code [cds::code_from_bits $bits] ideal [cds::ideal_code $reset $signal] \
