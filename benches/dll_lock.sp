@@ -27,23 +27,56 @@ xstart start_source vss vss vdd vdd start sky130_fd_sc_hd__buf_2
 xdll ref_clk start ibias ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vcp vcn vdd_dll vss dll
 
-* column loads: capture flops on the taps, counter clock pins on ref
-xf0 vss tap0 vss vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
-xf1 vss tap1 vss vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xf2 vss tap2 vss vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xf3 vss tap3 vss vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xf4 vss tap4 vss vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
-xf5 vss tap5 vss vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
-xf6 vss tap6 vss vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
-xf7 vss tap7 vss vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
-xg0 vss tapn0 vss vss vss vdd vdd r0 sky130_fd_sc_hd__dfrtp_1
-xg1 vss tapn1 vss vss vss vdd vdd r1 sky130_fd_sc_hd__dfrtp_1
-xg2 vss tapn2 vss vss vss vdd vdd r2 sky130_fd_sc_hd__dfrtp_1
-xg3 vss tapn3 vss vss vss vdd vdd r3 sky130_fd_sc_hd__dfrtp_1
-xg4 vss tapn4 vss vss vss vdd vdd r4 sky130_fd_sc_hd__dfrtp_1
-xg5 vss tapn5 vss vss vss vdd vdd r5 sky130_fd_sc_hd__dfrtp_1
-xg6 vss tapn6 vss vss vss vdd vdd r6 sky130_fd_sc_hd__dfrtp_1
-xg7 vss tapn7 vss vss vss vdd vdd r7 sky130_fd_sc_hd__dfrtp_1
+* column loads: the D input stage of sky130_fd_sc_hd__dfrtp_1 stands for each capture
+* flop to keep the run inside its time limit, and whole flops load ref as counter clock pins
+xload_n_tap0 d_tap0 tap0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap0 d_tap0 tap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap0 d_tap0 0 1f
+xload_n_tap1 d_tap1 tap1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap1 d_tap1 tap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap1 d_tap1 0 1f
+xload_n_tap2 d_tap2 tap2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap2 d_tap2 tap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap2 d_tap2 0 1f
+xload_n_tap3 d_tap3 tap3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap3 d_tap3 tap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap3 d_tap3 0 1f
+xload_n_tap4 d_tap4 tap4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap4 d_tap4 tap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap4 d_tap4 0 1f
+xload_n_tap5 d_tap5 tap5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap5 d_tap5 tap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap5 d_tap5 0 1f
+xload_n_tap6 d_tap6 tap6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap6 d_tap6 tap6 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap6 d_tap6 0 1f
+xload_n_tap7 d_tap7 tap7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tap7 d_tap7 tap7 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tap7 d_tap7 0 1f
+xload_n_tapn0 d_tapn0 tapn0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn0 d_tapn0 tapn0 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn0 d_tapn0 0 1f
+xload_n_tapn1 d_tapn1 tapn1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn1 d_tapn1 tapn1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn1 d_tapn1 0 1f
+xload_n_tapn2 d_tapn2 tapn2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn2 d_tapn2 tapn2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn2 d_tapn2 0 1f
+xload_n_tapn3 d_tapn3 tapn3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn3 d_tapn3 tapn3 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn3 d_tapn3 0 1f
+xload_n_tapn4 d_tapn4 tapn4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn4 d_tapn4 tapn4 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn4 d_tapn4 0 1f
+xload_n_tapn5 d_tapn5 tapn5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn5 d_tapn5 tapn5 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn5 d_tapn5 0 1f
+xload_n_tapn6 d_tapn6 tapn6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn6 d_tapn6 tapn6 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn6 d_tapn6 0 1f
+xload_n_tapn7 d_tapn7 tapn7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_p_tapn7 d_tapn7 tapn7 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload_tapn7 d_tapn7 0 1f
 xcount0 ref vss vss vss vss vdd vdd count0 sky130_fd_sc_hd__dfrtp_1
 xcount1 ref vss vss vss vss vdd vdd count1 sky130_fd_sc_hd__dfrtp_1
 
@@ -52,37 +85,40 @@ xcount1 ref vss vss vss vss vdd vdd count1 sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
+set dll_lib = $ROOT/benches/lib
 save v(ref) v(tapn7) v(vcp) v(vcn) i(vmeter)
+
+* At the default reltol the 250 ps pump pulses are integrated with a charge error that
+* moves the lock point by up to 100 ps, so the tolerance is tightened here.
+option reltol=1e-4
 tran 100p 3.5u 0 100p
 
 * phase error at every reference edge from start
-let worst = 0
-let last_miss = 0.6u
-let edge = 61
-while edge <= 318
-  let t_start = edge * 10n + 300n - 2n
-  meas tran t_ref when v(ref)=$&half rise=1 td=$&t_start
-  let t_window = t_ref - 4n
-  meas tran t_fb when v(tapn7)=$&half rise=1 td=$&t_window
-  let error = t_fb - t_ref
-  if abs(error) > 40p
-    let last_miss = t_ref
+set lock_ref = "v(ref)"
+set lock_fb = "v(tapn7)"
+set lock_level = $&half
+set lock_period = 10e-9
+set lock_from = 610e-9
+set lock_edges = 288
+set lock_settled = 3.0e-6
+set lock_band = 40e-12
+source $dll_lib/lock_error.ngs
+
+if lock_failed > 0
+  echo "a reference or feedback edge is missing"
+else
+  let phase_error = lock_worst * 1e12
+  let lock_time = (lock_last_miss - 0.6u) * 1e6
+  echo "phase_error_ps = $&phase_error"
+  echo "lock_time_us = $&lock_time"
+  if lock_gain > 0
+    echo "loop_gain = $&lock_gain"
   end
-  if t_ref >= 3.0u
-    if abs(error) > worst
-      let worst = abs(error)
-    end
-  end
-  let edge = edge + 1
 end
 
-let phase_error = worst * 1e12
-let lock_time = (last_miss - 0.6u) * 1e6
 meas tran supply_current avg i(vmeter) from=3.0u to=3.5u
-let power = supply_current * $&vdd_level * 1e6
-echo "phase_error_ps = $&phase_error"
-echo "lock_time_us = $&lock_time"
-echo "dll_power_uw = $&power"
+let dll_power = supply_current * $&vdd_level * 1e6
+echo "dll_power_uw = $&dll_power"
 wrdata dll_lock_control.txt v(vcp) v(vcn)
 .endc
 .end

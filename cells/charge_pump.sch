@@ -109,8 +109,27 @@ C {lab_pin.sym} 1660 0 0 0 {name=l_MB4_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 -30 0 1 {name=l_MB4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l_MB4_B sig_type=std_logic lab=vdd}
 T {ibias unit, 2.5 uA} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MB5
 W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 30 0 1 {name=l_MB5_D sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2080 0 0 0 {name=l_MB5_G sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 -30 0 1 {name=l_MB5_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 0 0 1 {name=l_MB5_B sig_type=std_logic lab=vdd}
+T {ibias unit for the n cascode bias} 2140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN0
+W=8
 L=4
 nf=1
 mult=1
@@ -123,13 +142,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 1 {name=l_MN0_D sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2080 0 0 0 {name=l_MN0_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2120 30 0 1 {name=l_MN0_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l_MN0_B sig_type=std_logic lab=vss}
-T {pump reference diode} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN1
-W=4
+C {lab_pin.sym} 20 230 0 1 {name=l_MN0_D sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 260 0 0 {name=l_MN0_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 290 0 1 {name=l_MN0_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l_MN0_B sig_type=std_logic lab=vss}
+T {pump reference diode, 12.5 uA} 40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MN1
+W=8
 L=4
 nf=1
 mult=1
@@ -142,13 +161,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 0 1 {name=l_MN1_D sig_type=std_logic lab=tail_up}
-C {lab_pin.sym} -20 260 0 0 {name=l_MN1_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 20 290 0 1 {name=l_MN1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 260 0 1 {name=l_MN1_B sig_type=std_logic lab=vss}
-T {up tail, large for matching against the dn tail} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MN2
-W=4
+C {lab_pin.sym} 440 230 0 1 {name=l_MN1_D sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 400 260 0 0 {name=l_MN1_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 440 290 0 1 {name=l_MN1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 260 0 1 {name=l_MN1_B sig_type=std_logic lab=vss}
+T {up tail, large for matching against the dn tail} 460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MN2
+W=8
 L=4
 nf=1
 mult=1
@@ -161,12 +180,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 230 0 1 {name=l_MN2_D sig_type=std_logic lab=tail_dn}
-C {lab_pin.sym} 400 260 0 0 {name=l_MN2_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 440 290 0 1 {name=l_MN2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 260 0 1 {name=l_MN2_B sig_type=std_logic lab=vss}
-T {dn tail, large for matching against the up tail} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MS1
+C {lab_pin.sym} 860 230 0 1 {name=l_MN2_D sig_type=std_logic lab=tail_dn}
+C {lab_pin.sym} 820 260 0 0 {name=l_MN2_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 860 290 0 1 {name=l_MN2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 260 0 1 {name=l_MN2_B sig_type=std_logic lab=vss}
+T {dn tail, large for matching against the up tail} 880 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MS1
 W=2
 L=0.15
 nf=1
@@ -180,31 +199,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 230 0 1 {name=l_MS1_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 820 260 0 0 {name=l_MS1_G sig_type=std_logic lab=up}
-C {lab_pin.sym} 860 290 0 1 {name=l_MS1_S sig_type=std_logic lab=tail_up}
-C {lab_pin.sym} 860 260 0 1 {name=l_MS1_B sig_type=std_logic lab=vss}
-T {steering switch} 880 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MS2
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 230 0 1 {name=l_MS2_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1240 260 0 0 {name=l_MS2_G sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1280 290 0 1 {name=l_MS2_S sig_type=std_logic lab=tail_up}
-C {lab_pin.sym} 1280 260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 230 0 1 {name=l_MS1_D sig_type=std_logic lab=steer_up_n}
+C {lab_pin.sym} 1240 260 0 0 {name=l_MS1_G sig_type=std_logic lab=up}
+C {lab_pin.sym} 1280 290 0 1 {name=l_MS1_S sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 1280 260 0 1 {name=l_MS1_B sig_type=std_logic lab=vss}
 T {steering switch} 1300 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MS3
+C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MS2
 W=2
 L=0.15
 nf=1
@@ -218,12 +218,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 230 0 1 {name=l_MS3_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1660 260 0 0 {name=l_MS3_G sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1700 290 0 1 {name=l_MS3_S sig_type=std_logic lab=tail_dn}
-C {lab_pin.sym} 1700 260 0 1 {name=l_MS3_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 230 0 1 {name=l_MS2_D sig_type=std_logic lab=steer_up_p}
+C {lab_pin.sym} 1660 260 0 0 {name=l_MS2_G sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1700 290 0 1 {name=l_MS2_S sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 1700 260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
 T {steering switch} 1720 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=MS4
+C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=MS3
 W=2
 L=0.15
 nf=1
@@ -237,13 +237,127 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 230 0 1 {name=l_MS4_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2080 260 0 0 {name=l_MS4_G sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 2120 290 0 1 {name=l_MS4_S sig_type=std_logic lab=tail_dn}
-C {lab_pin.sym} 2120 260 0 1 {name=l_MS4_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 230 0 1 {name=l_MS3_D sig_type=std_logic lab=steer_dn_p}
+C {lab_pin.sym} 2080 260 0 0 {name=l_MS3_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2120 290 0 1 {name=l_MS3_S sig_type=std_logic lab=tail_dn}
+C {lab_pin.sym} 2120 260 0 1 {name=l_MS3_B sig_type=std_logic lab=vss}
 T {steering switch} 2140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MP1
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 490 0 1 {name=l_MS4_D sig_type=std_logic lab=steer_dn_n}
+C {lab_pin.sym} -20 520 0 0 {name=l_MS4_G sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 20 550 0 1 {name=l_MS4_S sig_type=std_logic lab=tail_dn}
+C {lab_pin.sym} 20 520 0 1 {name=l_MS4_B sig_type=std_logic lab=vss}
+T {steering switch} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MK1
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 490 0 1 {name=l_MK1_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 400 520 0 0 {name=l_MK1_G sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 440 550 0 1 {name=l_MK1_S sig_type=std_logic lab=steer_up_n}
+C {lab_pin.sym} 440 520 0 1 {name=l_MK1_B sig_type=std_logic lab=vss}
+T {cascode, keeps the steering tail at one level whichever output it serves} 460 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MK2
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 490 0 1 {name=l_MK2_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 520 0 0 {name=l_MK2_G sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 860 550 0 1 {name=l_MK2_S sig_type=std_logic lab=steer_up_p}
+C {lab_pin.sym} 860 520 0 1 {name=l_MK2_B sig_type=std_logic lab=vss}
+T {cascode, keeps the steering tail at one level whichever output it serves} 880 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MK3
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 490 0 1 {name=l_MK3_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1240 520 0 0 {name=l_MK3_G sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 1280 550 0 1 {name=l_MK3_S sig_type=std_logic lab=steer_dn_p}
+C {lab_pin.sym} 1280 520 0 1 {name=l_MK3_B sig_type=std_logic lab=vss}
+T {cascode, keeps the steering tail at one level whichever output it serves} 1300 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MK4
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 490 0 1 {name=l_MK4_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1660 520 0 0 {name=l_MK4_G sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 1700 550 0 1 {name=l_MK4_S sig_type=std_logic lab=steer_dn_n}
+C {lab_pin.sym} 1700 520 0 1 {name=l_MK4_B sig_type=std_logic lab=vss}
+T {cascode, keeps the steering tail at one level whichever output it serves} 1720 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MKB
+W=0.42
+L=7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 490 0 1 {name=l_MKB_D sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2080 520 0 0 {name=l_MKB_G sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2120 550 0 1 {name=l_MKB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 520 0 1 {name=l_MKB_B sig_type=std_logic lab=vss}
+T {n cascode bias diode, narrow for a Vgs above the tail and switch drop} 2140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MP1
+W=16
 L=2
 nf=1
 mult=1
@@ -253,16 +367,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 550 0 1 {name=l_MP1_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -20 520 0 0 {name=l_MP1_G sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 20 490 0 1 {name=l_MP1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 520 0 1 {name=l_MP1_B sig_type=std_logic lab=vdd}
-T {output source, set by the common mode loop} 40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 520 0 0 {name=MP2
-W=4
+C {lab_pin.sym} 20 810 0 1 {name=l_MP1_D sig_type=std_logic lab=source_p}
+C {lab_pin.sym} -20 780 0 0 {name=l_MP1_G sig_type=std_logic lab=cmfb_gate}
+C {lab_pin.sym} 20 750 0 1 {name=l_MP1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 780 0 1 {name=l_MP1_B sig_type=std_logic lab=vdd}
+T {output source, set by the common mode loop} 40 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=MP2
+W=16
 L=2
 nf=1
 mult=1
@@ -272,15 +386,72 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 550 0 1 {name=l_MP2_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 400 520 0 0 {name=l_MP2_G sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 440 490 0 1 {name=l_MP2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 520 0 1 {name=l_MP2_B sig_type=std_logic lab=vdd}
-T {output source, set by the common mode loop} 460 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MC1
+C {lab_pin.sym} 440 810 0 1 {name=l_MP2_D sig_type=std_logic lab=source_n}
+C {lab_pin.sym} 400 780 0 0 {name=l_MP2_G sig_type=std_logic lab=cmfb_gate}
+C {lab_pin.sym} 440 750 0 1 {name=l_MP2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 780 0 1 {name=l_MP2_B sig_type=std_logic lab=vdd}
+T {output source, set by the common mode loop} 460 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=MQ1
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 860 810 0 1 {name=l_MQ1_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 780 0 0 {name=l_MQ1_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 860 750 0 1 {name=l_MQ1_S sig_type=std_logic lab=source_p}
+C {lab_pin.sym} 860 780 0 1 {name=l_MQ1_B sig_type=std_logic lab=vdd}
+T {p cascode, output current independent of vcp} 880 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 780 0 0 {name=MQ2
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 810 0 1 {name=l_MQ2_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1240 780 0 0 {name=l_MQ2_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1280 750 0 1 {name=l_MQ2_S sig_type=std_logic lab=source_n}
+C {lab_pin.sym} 1280 780 0 1 {name=l_MQ2_B sig_type=std_logic lab=vdd}
+T {p cascode, output current independent of vcn} 1300 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 780 0 0 {name=MQB
+W=0.6
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 810 0 1 {name=l_MQB_D sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1660 780 0 0 {name=l_MQB_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1700 750 0 1 {name=l_MQB_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 780 0 1 {name=l_MQB_B sig_type=std_logic lab=vdd}
+T {p cascode bias diode, narrow for a Vsg above the source drop} 1720 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 780 0 0 {name=MNB
 W=1.6
 L=4
 nf=1
@@ -294,13 +465,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 490 0 1 {name=l_MC1_D sig_type=std_logic lab=tail_cm1}
-C {lab_pin.sym} 820 520 0 0 {name=l_MC1_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 860 550 0 1 {name=l_MC1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 520 0 1 {name=l_MC1_B sig_type=std_logic lab=vss}
-T {common mode pair tail} 880 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MC2
-W=1.6
+C {lab_pin.sym} 2120 750 0 1 {name=l_MNB_D sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2080 780 0 0 {name=l_MNB_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2120 810 0 1 {name=l_MNB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 780 0 1 {name=l_MNB_B sig_type=std_logic lab=vss}
+T {sinks 2.5 uA from the p cascode bias} 2140 720 0 0 0.2 0.2 {}
+C {ammeter.sym} 0 1040 0 0 {name=Vcmfb savecurrent=false spice_ignore=0}
+C {lab_pin.sym} 0 1010 0 0 {name=l_Vcmfb_p sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 0 1070 0 0 {name=l_Vcmfb_m sig_type=std_logic lab=cmfb_gate}
+T {common mode loop probe, a short in layout} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1040 0 0 {name=MC1
+W=3.2
 L=4
 nf=1
 mult=1
@@ -313,14 +488,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 490 0 1 {name=l_MC2_D sig_type=std_logic lab=tail_cm2}
-C {lab_pin.sym} 1240 520 0 0 {name=l_MC2_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1280 550 0 1 {name=l_MC2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 520 0 1 {name=l_MC2_B sig_type=std_logic lab=vss}
-T {common mode pair tail} 1300 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 520 0 0 {name=MC3
-W=2
-L=1
+C {lab_pin.sym} 440 1010 0 1 {name=l_MC1_D sig_type=std_logic lab=tail_cm1}
+C {lab_pin.sym} 400 1040 0 0 {name=l_MC1_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 440 1070 0 1 {name=l_MC1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1040 0 1 {name=l_MC1_B sig_type=std_logic lab=vss}
+T {common mode pair tail, 5 uA} 460 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1040 0 0 {name=MC2
+W=3.2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1010 0 1 {name=l_MC2_D sig_type=std_logic lab=tail_cm2}
+C {lab_pin.sym} 820 1040 0 0 {name=l_MC2_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 860 1070 0 1 {name=l_MC2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1040 0 1 {name=l_MC2_B sig_type=std_logic lab=vss}
+T {common mode pair tail, 5 uA} 880 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1040 0 0 {name=MC3
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,14 +526,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 490 0 1 {name=l_MC3_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 520 0 0 {name=l_MC3_G sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1700 550 0 1 {name=l_MC3_S sig_type=std_logic lab=tail_cm1}
-C {lab_pin.sym} 1700 520 0 1 {name=l_MC3_B sig_type=std_logic lab=vss}
-T {senses vcp against the reference} 1720 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 520 0 0 {name=MC4
-W=2
-L=1
+C {lab_pin.sym} 1280 1010 0 1 {name=l_MC3_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1040 0 0 {name=l_MC3_G sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1280 1070 0 1 {name=l_MC3_S sig_type=std_logic lab=tail_cm1}
+C {lab_pin.sym} 1280 1040 0 1 {name=l_MC3_B sig_type=std_logic lab=vss}
+T {senses vcp against the reference} 1300 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1040 0 0 {name=MC4
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,14 +545,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 490 0 1 {name=l_MC4_D sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 2080 520 0 0 {name=l_MC4_G sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2120 550 0 1 {name=l_MC4_S sig_type=std_logic lab=tail_cm1}
-C {lab_pin.sym} 2120 520 0 1 {name=l_MC4_B sig_type=std_logic lab=vss}
-T {reference side} 2140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MC5
-W=2
-L=1
+C {lab_pin.sym} 1700 1010 0 1 {name=l_MC4_D sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1660 1040 0 0 {name=l_MC4_G sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1700 1070 0 1 {name=l_MC4_S sig_type=std_logic lab=tail_cm1}
+C {lab_pin.sym} 1700 1040 0 1 {name=l_MC4_B sig_type=std_logic lab=vss}
+T {reference side} 1720 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1040 0 0 {name=MC5
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,14 +564,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 0 1 {name=l_MC5_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l_MC5_G sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 20 810 0 1 {name=l_MC5_S sig_type=std_logic lab=tail_cm2}
-C {lab_pin.sym} 20 780 0 1 {name=l_MC5_B sig_type=std_logic lab=vss}
-T {senses vcn against the reference} 40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 780 0 0 {name=MC6
-W=2
-L=1
+C {lab_pin.sym} 2120 1010 0 1 {name=l_MC5_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1040 0 0 {name=l_MC5_G sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2120 1070 0 1 {name=l_MC5_S sig_type=std_logic lab=tail_cm2}
+C {lab_pin.sym} 2120 1040 0 1 {name=l_MC5_B sig_type=std_logic lab=vss}
+T {senses vcn against the reference} 2140 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MC6
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,13 +583,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 750 0 1 {name=l_MC6_D sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 400 780 0 0 {name=l_MC6_G sig_type=std_logic lab=vref}
-C {lab_pin.sym} 440 810 0 1 {name=l_MC6_S sig_type=std_logic lab=tail_cm2}
-C {lab_pin.sym} 440 780 0 1 {name=l_MC6_B sig_type=std_logic lab=vss}
-T {reference side} 460 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=MC7
-W=1.6
+C {lab_pin.sym} 20 1270 0 1 {name=l_MC6_D sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -20 1300 0 0 {name=l_MC6_G sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 1330 0 1 {name=l_MC6_S sig_type=std_logic lab=tail_cm2}
+C {lab_pin.sym} 20 1300 0 1 {name=l_MC6_B sig_type=std_logic lab=vss}
+T {reference side} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MC7
+W=6.4
 L=2
 nf=1
 mult=1
@@ -405,195 +599,214 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 860 810 0 1 {name=l_MC7_D sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 820 780 0 0 {name=l_MC7_G sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 860 750 0 1 {name=l_MC7_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 780 0 1 {name=l_MC7_B sig_type=std_logic lab=vdd}
-T {common mode diode, sources copy it} 880 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=R1
+C {lab_pin.sym} 440 1330 0 1 {name=l_MC7_D sig_type=std_logic lab=diode_source}
+C {lab_pin.sym} 400 1300 0 0 {name=l_MC7_G sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 440 1270 0 1 {name=l_MC7_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1300 0 1 {name=l_MC7_B sig_type=std_logic lab=vdd}
+T {common mode diode, 2.5 to 1 below the sources} 460 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1300 0 0 {name=MC8
+W=3.2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1330 0 1 {name=l_MC8_D sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 820 1300 0 0 {name=l_MC8_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 860 1270 0 1 {name=l_MC8_S sig_type=std_logic lab=diode_source}
+C {lab_pin.sym} 860 1300 0 1 {name=l_MC8_B sig_type=std_logic lab=vdd}
+T {cascode of the diode, matches the source drain level} 880 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R1
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 750 0 0 {name=l_R1_P sig_type=std_logic lab=ladder1}
-C {lab_pin.sym} 1260 810 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 780 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1300 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 780 0 0 {name=R2
+C {lab_pin.sym} 1260 1270 0 0 {name=l_R1_P sig_type=std_logic lab=ladder1}
+C {lab_pin.sym} 1260 1330 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1300 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 1300 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1300 0 0 {name=R2
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1680 750 0 0 {name=l_R2_P sig_type=std_logic lab=ladder2}
-C {lab_pin.sym} 1680 810 0 0 {name=l_R2_M sig_type=std_logic lab=ladder1}
-C {lab_pin.sym} 1660 780 0 0 {name=l_R2_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1720 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 780 0 0 {name=R3
+C {lab_pin.sym} 1680 1270 0 0 {name=l_R2_P sig_type=std_logic lab=ladder2}
+C {lab_pin.sym} 1680 1330 0 0 {name=l_R2_M sig_type=std_logic lab=ladder1}
+C {lab_pin.sym} 1660 1300 0 0 {name=l_R2_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 1720 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=R3
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 750 0 0 {name=l_R3_P sig_type=std_logic lab=ladder3}
-C {lab_pin.sym} 2100 810 0 0 {name=l_R3_M sig_type=std_logic lab=ladder2}
-C {lab_pin.sym} 2080 780 0 0 {name=l_R3_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 2140 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R4
+C {lab_pin.sym} 2100 1270 0 0 {name=l_R3_P sig_type=std_logic lab=ladder3}
+C {lab_pin.sym} 2100 1330 0 0 {name=l_R3_M sig_type=std_logic lab=ladder2}
+C {lab_pin.sym} 2080 1300 0 0 {name=l_R3_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 2140 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R4
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l_R4_P sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 0 1070 0 0 {name=l_R4_M sig_type=std_logic lab=ladder3}
-C {lab_pin.sym} -20 1040 0 0 {name=l_R4_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=R5
+C {lab_pin.sym} 0 1530 0 0 {name=l_R4_P sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 0 1590 0 0 {name=l_R4_M sig_type=std_logic lab=ladder3}
+C {lab_pin.sym} -20 1560 0 0 {name=l_R4_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 40 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1560 0 0 {name=R5
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 420 1010 0 0 {name=l_R5_P sig_type=std_logic lab=preset_mid}
-C {lab_pin.sym} 420 1070 0 0 {name=l_R5_M sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 400 1040 0 0 {name=l_R5_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 460 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=R6
+C {lab_pin.sym} 420 1530 0 0 {name=l_R5_P sig_type=std_logic lab=preset_mid}
+C {lab_pin.sym} 420 1590 0 0 {name=l_R5_M sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 400 1560 0 0 {name=l_R5_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 460 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1560 0 0 {name=R6
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 1010 0 0 {name=l_R6_P sig_type=std_logic lab=preset_p}
-C {lab_pin.sym} 840 1070 0 0 {name=l_R6_M sig_type=std_logic lab=preset_mid}
-C {lab_pin.sym} 820 1040 0 0 {name=l_R6_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 880 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1040 0 0 {name=R7
+C {lab_pin.sym} 840 1530 0 0 {name=l_R6_P sig_type=std_logic lab=preset_p}
+C {lab_pin.sym} 840 1590 0 0 {name=l_R6_M sig_type=std_logic lab=preset_mid}
+C {lab_pin.sym} 820 1560 0 0 {name=l_R6_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 880 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=R7
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 1010 0 0 {name=l_R7_P sig_type=std_logic lab=ladder7}
-C {lab_pin.sym} 1260 1070 0 0 {name=l_R7_M sig_type=std_logic lab=preset_p}
-C {lab_pin.sym} 1240 1040 0 0 {name=l_R7_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1300 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1040 0 0 {name=R8
+C {lab_pin.sym} 1260 1530 0 0 {name=l_R7_P sig_type=std_logic lab=ladder7}
+C {lab_pin.sym} 1260 1590 0 0 {name=l_R7_M sig_type=std_logic lab=preset_p}
+C {lab_pin.sym} 1240 1560 0 0 {name=l_R7_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 1300 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=R8
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1680 1010 0 0 {name=l_R8_P sig_type=std_logic lab=ladder8}
-C {lab_pin.sym} 1680 1070 0 0 {name=l_R8_M sig_type=std_logic lab=ladder7}
-C {lab_pin.sym} 1660 1040 0 0 {name=l_R8_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1720 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1040 0 0 {name=R9
+C {lab_pin.sym} 1680 1530 0 0 {name=l_R8_P sig_type=std_logic lab=ladder8}
+C {lab_pin.sym} 1680 1590 0 0 {name=l_R8_M sig_type=std_logic lab=ladder7}
+C {lab_pin.sym} 1660 1560 0 0 {name=l_R8_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 1720 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1560 0 0 {name=R9
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l_R9_P sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1070 0 0 {name=l_R9_M sig_type=std_logic lab=ladder8}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_R9_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 2140 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R10
+C {lab_pin.sym} 2100 1530 0 0 {name=l_R9_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1590 0 0 {name=l_R9_M sig_type=std_logic lab=ladder8}
+C {lab_pin.sym} 2080 1560 0 0 {name=l_R9_B sig_type=std_logic lab=vss}
+T {equal units set the presets as fractions of vdd} 2140 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R10
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l_R10_P sig_type=std_logic lab=divider1}
-C {lab_pin.sym} 0 1330 0 0 {name=l_R10_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1300 0 0 {name=l_R10_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1300 0 0 {name=R11
+C {lab_pin.sym} 0 1790 0 0 {name=l_R10_P sig_type=std_logic lab=divider1}
+C {lab_pin.sym} 0 1850 0 0 {name=l_R10_M sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1820 0 0 {name=l_R10_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 40 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=R11
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 420 1270 0 0 {name=l_R11_P sig_type=std_logic lab=divider2}
-C {lab_pin.sym} 420 1330 0 0 {name=l_R11_M sig_type=std_logic lab=divider1}
-C {lab_pin.sym} 400 1300 0 0 {name=l_R11_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 460 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=R12
+C {lab_pin.sym} 420 1790 0 0 {name=l_R11_P sig_type=std_logic lab=divider2}
+C {lab_pin.sym} 420 1850 0 0 {name=l_R11_M sig_type=std_logic lab=divider1}
+C {lab_pin.sym} 400 1820 0 0 {name=l_R11_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 460 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1820 0 0 {name=R12
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 1270 0 0 {name=l_R12_P sig_type=std_logic lab=divider3}
-C {lab_pin.sym} 840 1330 0 0 {name=l_R12_M sig_type=std_logic lab=divider2}
-C {lab_pin.sym} 820 1300 0 0 {name=l_R12_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 880 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R13
+C {lab_pin.sym} 840 1790 0 0 {name=l_R12_P sig_type=std_logic lab=divider3}
+C {lab_pin.sym} 840 1850 0 0 {name=l_R12_M sig_type=std_logic lab=divider2}
+C {lab_pin.sym} 820 1820 0 0 {name=l_R12_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 880 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=R13
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 1270 0 0 {name=l_R13_P sig_type=std_logic lab=divider4}
-C {lab_pin.sym} 1260 1330 0 0 {name=l_R13_M sig_type=std_logic lab=divider3}
-C {lab_pin.sym} 1240 1300 0 0 {name=l_R13_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 1300 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1300 0 0 {name=R14
+C {lab_pin.sym} 1260 1790 0 0 {name=l_R13_P sig_type=std_logic lab=divider4}
+C {lab_pin.sym} 1260 1850 0 0 {name=l_R13_M sig_type=std_logic lab=divider3}
+C {lab_pin.sym} 1240 1820 0 0 {name=l_R13_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 1300 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=R14
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1680 1270 0 0 {name=l_R14_P sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1680 1330 0 0 {name=l_R14_M sig_type=std_logic lab=divider4}
-C {lab_pin.sym} 1660 1300 0 0 {name=l_R14_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 1720 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=R15
+C {lab_pin.sym} 1680 1790 0 0 {name=l_R14_P sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1680 1850 0 0 {name=l_R14_M sig_type=std_logic lab=divider4}
+C {lab_pin.sym} 1660 1820 0 0 {name=l_R14_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 1720 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=R15
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 1270 0 0 {name=l_R15_P sig_type=std_logic lab=divider6}
-C {lab_pin.sym} 2100 1330 0 0 {name=l_R15_M sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_R15_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 2140 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R16
+C {lab_pin.sym} 2100 1790 0 0 {name=l_R15_P sig_type=std_logic lab=divider6}
+C {lab_pin.sym} 2100 1850 0 0 {name=l_R15_M sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2080 1820 0 0 {name=l_R15_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 2140 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R16
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l_R16_P sig_type=std_logic lab=divider7}
-C {lab_pin.sym} 0 1590 0 0 {name=l_R16_M sig_type=std_logic lab=divider6}
-C {lab_pin.sym} -20 1560 0 0 {name=l_R16_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 40 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1560 0 0 {name=R17
+C {lab_pin.sym} 0 2050 0 0 {name=l_R16_P sig_type=std_logic lab=divider7}
+C {lab_pin.sym} 0 2110 0 0 {name=l_R16_M sig_type=std_logic lab=divider6}
+C {lab_pin.sym} -20 2080 0 0 {name=l_R16_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=R17
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 420 1530 0 0 {name=l_R17_P sig_type=std_logic lab=divider8}
-C {lab_pin.sym} 420 1590 0 0 {name=l_R17_M sig_type=std_logic lab=divider7}
-C {lab_pin.sym} 400 1560 0 0 {name=l_R17_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 460 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1560 0 0 {name=R18
+C {lab_pin.sym} 420 2050 0 0 {name=l_R17_P sig_type=std_logic lab=divider8}
+C {lab_pin.sym} 420 2110 0 0 {name=l_R17_M sig_type=std_logic lab=divider7}
+C {lab_pin.sym} 400 2080 0 0 {name=l_R17_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 460 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=R18
 W=0.35
 L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 1530 0 0 {name=l_R18_P sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 1590 0 0 {name=l_R18_M sig_type=std_logic lab=divider8}
-C {lab_pin.sym} 820 1560 0 0 {name=l_R18_B sig_type=std_logic lab=vss}
-T {own divider, so the held pump cannot drag vref down} 880 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1560 0 0 {name=MH0p
+C {lab_pin.sym} 840 2050 0 0 {name=l_R18_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 2110 0 0 {name=l_R18_M sig_type=std_logic lab=divider8}
+C {lab_pin.sym} 820 2080 0 0 {name=l_R18_B sig_type=std_logic lab=vss}
+T {own divider, so the held pump cannot drag vref down} 880 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2080 0 0 {name=MH0p
 W=0.84
 L=0.15
 nf=1
@@ -607,12 +820,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1590 0 1 {name=l_MH0p_D sig_type=std_logic lab=start_n}
-C {lab_pin.sym} 1240 1560 0 0 {name=l_MH0p_G sig_type=std_logic lab=start}
-C {lab_pin.sym} 1280 1530 0 1 {name=l_MH0p_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1560 0 1 {name=l_MH0p_B sig_type=std_logic lab=vdd}
-T {hold control} 1300 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1560 0 0 {name=MH0n
+C {lab_pin.sym} 1280 2110 0 1 {name=l_MH0p_D sig_type=std_logic lab=start_n}
+C {lab_pin.sym} 1240 2080 0 0 {name=l_MH0p_G sig_type=std_logic lab=start}
+C {lab_pin.sym} 1280 2050 0 1 {name=l_MH0p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 2080 0 1 {name=l_MH0p_B sig_type=std_logic lab=vdd}
+T {hold control} 1300 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2080 0 0 {name=MH0n
 W=0.42
 L=0.15
 nf=1
@@ -626,12 +839,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1530 0 1 {name=l_MH0n_D sig_type=std_logic lab=start_n}
-C {lab_pin.sym} 1660 1560 0 0 {name=l_MH0n_G sig_type=std_logic lab=start}
-C {lab_pin.sym} 1700 1590 0 1 {name=l_MH0n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1560 0 1 {name=l_MH0n_B sig_type=std_logic lab=vss}
-T {hold control} 1720 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1560 0 0 {name=MH1
+C {lab_pin.sym} 1700 2050 0 1 {name=l_MH0n_D sig_type=std_logic lab=start_n}
+C {lab_pin.sym} 1660 2080 0 0 {name=l_MH0n_G sig_type=std_logic lab=start}
+C {lab_pin.sym} 1700 2110 0 1 {name=l_MH0n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 2080 0 1 {name=l_MH0n_B sig_type=std_logic lab=vss}
+T {hold control} 1720 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2080 0 0 {name=MH1
 W=2
 L=0.15
 nf=1
@@ -645,12 +858,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1530 0 1 {name=l_MH1_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2080 1560 0 0 {name=l_MH1_G sig_type=std_logic lab=start_n}
-C {lab_pin.sym} 2120 1590 0 1 {name=l_MH1_S sig_type=std_logic lab=preset_p}
-C {lab_pin.sym} 2120 1560 0 1 {name=l_MH1_B sig_type=std_logic lab=vss}
-T {holds vcp at the fast end before start} 2140 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MH2
+C {lab_pin.sym} 2120 2050 0 1 {name=l_MH1_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2080 2080 0 0 {name=l_MH1_G sig_type=std_logic lab=start_n}
+C {lab_pin.sym} 2120 2110 0 1 {name=l_MH1_S sig_type=std_logic lab=preset_p}
+C {lab_pin.sym} 2120 2080 0 1 {name=l_MH1_B sig_type=std_logic lab=vss}
+T {holds vcp at the fast end before start} 2140 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MH2
 W=2
 L=0.15
 nf=1
@@ -664,12 +877,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1850 0 1 {name=l_MH2_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -20 1820 0 0 {name=l_MH2_G sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 1790 0 1 {name=l_MH2_S sig_type=std_logic lab=preset_p}
-C {lab_pin.sym} 20 1820 0 1 {name=l_MH2_B sig_type=std_logic lab=vdd}
-T {holds vcp at the fast end before start} 40 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1820 0 0 {name=MH3
+C {lab_pin.sym} 20 2370 0 1 {name=l_MH2_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -20 2340 0 0 {name=l_MH2_G sig_type=std_logic lab=start}
+C {lab_pin.sym} 20 2310 0 1 {name=l_MH2_S sig_type=std_logic lab=preset_p}
+C {lab_pin.sym} 20 2340 0 1 {name=l_MH2_B sig_type=std_logic lab=vdd}
+T {holds vcp at the fast end before start} 40 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2340 0 0 {name=MH3
 W=2
 L=0.15
 nf=1
@@ -683,12 +896,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1790 0 1 {name=l_MH3_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 400 1820 0 0 {name=l_MH3_G sig_type=std_logic lab=start_n}
-C {lab_pin.sym} 440 1850 0 1 {name=l_MH3_S sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 440 1820 0 1 {name=l_MH3_B sig_type=std_logic lab=vss}
-T {holds vcn at the fast end before start} 460 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1820 0 0 {name=MH4
+C {lab_pin.sym} 440 2310 0 1 {name=l_MH3_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 400 2340 0 0 {name=l_MH3_G sig_type=std_logic lab=start_n}
+C {lab_pin.sym} 440 2370 0 1 {name=l_MH3_S sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 440 2340 0 1 {name=l_MH3_B sig_type=std_logic lab=vss}
+T {holds vcn at the fast end before start} 460 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2340 0 0 {name=MH4
 W=2
 L=0.15
 nf=1
@@ -702,16 +915,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 1850 0 1 {name=l_MH4_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 820 1820 0 0 {name=l_MH4_G sig_type=std_logic lab=start}
-C {lab_pin.sym} 860 1790 0 1 {name=l_MH4_S sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 860 1820 0 1 {name=l_MH4_B sig_type=std_logic lab=vdd}
-T {holds vcn at the fast end before start} 880 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1820 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1790 0 0 {name=l_C1_c0 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1260 1850 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
-T {loop filter, sets the gain per cycle} 1300 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1820 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1790 0 0 {name=l_C2_c0 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1680 1850 0 0 {name=l_C2_c1 sig_type=std_logic lab=vss}
-T {loop filter, sets the gain per cycle} 1720 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 2370 0 1 {name=l_MH4_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 2340 0 0 {name=l_MH4_G sig_type=std_logic lab=start}
+C {lab_pin.sym} 860 2310 0 1 {name=l_MH4_S sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 860 2340 0 1 {name=l_MH4_B sig_type=std_logic lab=vdd}
+T {holds vcn at the fast end before start} 880 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2340 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2310 0 0 {name=l_C1_c0 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1260 2370 0 0 {name=l_C1_c1 sig_type=std_logic lab=vss}
+T {loop filter, sets the gain per cycle} 1300 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2340 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2310 0 0 {name=l_C2_c0 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1680 2370 0 0 {name=l_C2_c1 sig_type=std_logic lab=vss}
+T {loop filter, sets the gain per cycle} 1720 2280 0 0 0.2 0.2 {}

@@ -317,7 +317,7 @@ C {lab_pin.sym} 0 1270 0 0 {name=l_C20_p sig_type=std_logic lab=dummy_tn1}
 C {lab_pin.sym} 0 1330 0 0 {name=l_C20_m sig_type=std_logic lab=vss}
 T {wire estimate} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=MLP0
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -336,7 +336,7 @@ C {lab_pin.sym} 440 1270 0 1 {name=l_MLP0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1300 0 1 {name=l_MLP0_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 460 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=MLN0
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -355,7 +355,7 @@ C {lab_pin.sym} 860 1330 0 1 {name=l_MLN0_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1300 0 1 {name=l_MLN0_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 880 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MLP1
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1280 1270 0 1 {name=l_MLP1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1300 0 1 {name=l_MLP1_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 1300 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=MLN1
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -393,7 +393,7 @@ C {lab_pin.sym} 1700 1330 0 1 {name=l_MLN1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1300 0 1 {name=l_MLN1_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 1720 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1300 0 0 {name=MLP2
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -412,7 +412,7 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l_MLP2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1300 0 1 {name=l_MLP2_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 2140 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MLN2
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -431,7 +431,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l_MLN2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l_MLN2_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 40 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1560 0 0 {name=MLP3
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -450,7 +450,7 @@ C {lab_pin.sym} 440 1530 0 1 {name=l_MLP3_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1560 0 1 {name=l_MLP3_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 460 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1560 0 0 {name=MLN3
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -469,7 +469,7 @@ C {lab_pin.sym} 860 1590 0 1 {name=l_MLN3_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1560 0 1 {name=l_MLN3_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 880 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1560 0 0 {name=MLP4
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -488,7 +488,7 @@ C {lab_pin.sym} 1280 1530 0 1 {name=l_MLP4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1560 0 1 {name=l_MLP4_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 1300 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1560 0 0 {name=MLN4
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -507,7 +507,7 @@ C {lab_pin.sym} 1700 1590 0 1 {name=l_MLN4_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1560 0 1 {name=l_MLN4_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 1720 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1560 0 0 {name=MLP5
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -526,7 +526,7 @@ C {lab_pin.sym} 2120 1530 0 1 {name=l_MLP5_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1560 0 1 {name=l_MLP5_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 2140 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MLN5
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -545,7 +545,7 @@ C {lab_pin.sym} 20 1850 0 1 {name=l_MLN5_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1820 0 1 {name=l_MLN5_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 40 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1820 0 0 {name=MLP6
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -564,7 +564,7 @@ C {lab_pin.sym} 440 1790 0 1 {name=l_MLP6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1820 0 1 {name=l_MLP6_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 460 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1820 0 0 {name=MLN6
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -583,7 +583,7 @@ C {lab_pin.sym} 860 1850 0 1 {name=l_MLN6_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1820 0 1 {name=l_MLN6_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 880 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1820 0 0 {name=MLP7
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -602,7 +602,7 @@ C {lab_pin.sym} 1280 1790 0 1 {name=l_MLP7_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1820 0 1 {name=l_MLP7_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 1300 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1820 0 0 {name=MLN7
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -621,7 +621,7 @@ C {lab_pin.sym} 1700 1850 0 1 {name=l_MLN7_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1820 0 1 {name=l_MLN7_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 1720 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1820 0 0 {name=MLP8
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -640,7 +640,7 @@ C {lab_pin.sym} 2120 1790 0 1 {name=l_MLP8_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1820 0 1 {name=l_MLP8_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 2140 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MLN8
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -659,7 +659,7 @@ C {lab_pin.sym} 20 2110 0 1 {name=l_MLN8_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l_MLN8_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 40 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2080 0 0 {name=MLP9
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -678,7 +678,7 @@ C {lab_pin.sym} 440 2050 0 1 {name=l_MLP9_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 2080 0 1 {name=l_MLP9_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 460 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2080 0 0 {name=MLN9
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -697,7 +697,7 @@ C {lab_pin.sym} 860 2110 0 1 {name=l_MLN9_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 2080 0 1 {name=l_MLN9_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 880 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2080 0 0 {name=MLP10
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -716,7 +716,7 @@ C {lab_pin.sym} 1280 2050 0 1 {name=l_MLP10_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2080 0 1 {name=l_MLP10_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 1300 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2080 0 0 {name=MLN10
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -735,7 +735,7 @@ C {lab_pin.sym} 1700 2110 0 1 {name=l_MLN10_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 2080 0 1 {name=l_MLN10_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 1720 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2080 0 0 {name=MLP11
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -754,7 +754,7 @@ C {lab_pin.sym} 2120 2050 0 1 {name=l_MLP11_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 2080 0 1 {name=l_MLP11_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 2140 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=MLN11
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -773,7 +773,7 @@ C {lab_pin.sym} 20 2370 0 1 {name=l_MLN11_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2340 0 1 {name=l_MLN11_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 40 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2340 0 0 {name=MLP12
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -792,7 +792,7 @@ C {lab_pin.sym} 440 2310 0 1 {name=l_MLP12_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 2340 0 1 {name=l_MLP12_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 460 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2340 0 0 {name=MLN12
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -811,7 +811,7 @@ C {lab_pin.sym} 860 2370 0 1 {name=l_MLN12_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 2340 0 1 {name=l_MLN12_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 880 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2340 0 0 {name=MLP13
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -830,7 +830,7 @@ C {lab_pin.sym} 1280 2310 0 1 {name=l_MLP13_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2340 0 1 {name=l_MLP13_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 1300 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=MLN13
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -849,7 +849,7 @@ C {lab_pin.sym} 1700 2370 0 1 {name=l_MLN13_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 2340 0 1 {name=l_MLN13_B sig_type=std_logic lab=vss}
 T {same load as the pfd input on tapn7} 1720 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=MLP14
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -868,7 +868,7 @@ C {lab_pin.sym} 2120 2310 0 1 {name=l_MLP14_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 2340 0 1 {name=l_MLP14_B sig_type=std_logic lab=vdd}
 T {same load as the pfd input on tapn7} 2140 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MLN14
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1

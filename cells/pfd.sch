@@ -14,7 +14,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=dnb}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1p
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -31,9 +31,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l_MI1p_D sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} -20 0 0 0 {name=l_MI1p_G sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MI1p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l_MI1p_B sig_type=std_logic lab=vdd}
-T {input buffer, same as fb} 40 -60 0 0 0.2 0.2 {}
+T {input buffer, same as fb; strong n side puts the threshold low so the slow tap edge and the sharp ref edge switch alike} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MI1n
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -50,7 +50,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l_MI1n_D sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} 400 0 0 0 {name=l_MI1n_G sig_type=std_logic lab=ref}
 C {lab_pin.sym} 440 30 0 1 {name=l_MI1n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l_MI1n_B sig_type=std_logic lab=vss}
-T {input buffer, same as fb} 460 -60 0 0 0.2 0.2 {}
+T {input buffer, same as fb; strong n side puts the threshold low so the slow tap edge and the sharp ref edge switch alike} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MI2p
 W=1.68
 L=0.15
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1280 30 0 1 {name=l_MI2n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 1 {name=l_MI2n_B sig_type=std_logic lab=vss}
 T {input buffer, same as fb} 1300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MI3p
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -107,9 +107,9 @@ C {lab_pin.sym} 1700 30 0 1 {name=l_MI3p_D sig_type=std_logic lab=fb_b}
 C {lab_pin.sym} 1660 0 0 0 {name=l_MI3p_G sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1700 -30 0 1 {name=l_MI3p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l_MI3p_B sig_type=std_logic lab=vdd}
-T {input buffer, same as ref} 1720 -60 0 0 0.2 0.2 {}
+T {input buffer, same as ref; strong n side puts the threshold low so the slow tap edge and the sharp ref edge switch alike} 1720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MI3n
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l_MI3n_D sig_type=std_logic lab=fb_b}
 C {lab_pin.sym} 2080 0 0 0 {name=l_MI3n_G sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2120 30 0 1 {name=l_MI3n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l_MI3n_B sig_type=std_logic lab=vss}
-T {input buffer, same as ref} 2140 -60 0 0 0.2 0.2 {}
+T {input buffer, same as ref; strong n side puts the threshold low so the slow tap edge and the sharp ref edge switch alike} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MI4p
 W=1.68
 L=0.15

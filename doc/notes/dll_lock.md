@@ -3,3 +3,15 @@
 The first dll_lock run at tt never locked. tapn7 stayed 2.2 ns ahead of ref, and both up and dn were high all the time. The PFD reset path had three inverters after the OAI gate, whose output is already the active-high reset, so the flops were never reset. Two inverters are now used.
 
 After that fix a shorter run showed vref at 0.08 V while start was low. The hold switches tied vcp and vcn to taps of the same ladder that gave vref, and the steering pairs sank 25 uA through them. vref fell, the common-mode loop turned the output sources off, and the pump held itself in that state. vref now comes from a divider of its own, so the presets carry only the pump's imbalance.
+
+# Static lock offset
+
+With the start-up fixed, dll_lock at tt locked in about 0.9 us but tapn7 then sat 170 ps ahead of ref (phase_error_ps = 178). A run of pfd and charge_pump alone, with equal-phase inputs and the control pair started at its lock point (vcp 0.79 V, vcn 0.94 V), showed the same offset as a drift of the pair towards zero difference, worth 184 ps of input skew. The drift vanished with vcp equal to vcn and fell to a quarter with the pulses stopped. Each steering pair switches its tail node between vcp and vcn, so the tail capacitance moves charge from the higher output to the lower one twice a cycle, and acts as a resistor across the loop filter. The rest came from the output conductance of the plain sources. Both scale with vcp - vcn, which is different at every corner.
+
+charge_pump now has an NMOS cascode (MK1 to MK4) between each steering switch and its output, so the tail sits at one level whichever output it serves, and cascoded PMOS sources (MQ1, MQ2). The tails were widened to W=8 to keep them in saturation under the cascodes, and the common-mode pair was made W=1 L=4 to lower its gain, which raised the phase margin at vcp = vcn from 57 to 74 degrees at tt. The pump alone at the tt lock point now balances at a skew of about 6 ps.
+
+The PFD input path added 24 ps more, because the sharp ref edge (130 ps) and the slow tapn7 edge (320 ps) pass the same input inverter at different speeds. The input inverters were changed from 0.84/0.42 to 0.42/1.68 um, which puts their threshold low enough that both edges switch alike. The added skew is now 7 ps at tt, 15 ps at slow_cold and -3 ps at fast_hot (pfd driven open loop by ref_buf and dll_core). The dummy gates on the other taps in dll_core and the load model in phase_spacing follow the new size.
+
+The lock point also depends on the transient step. With a 100 ps maximum step and the default reltol, the pump pulses of about 250 ps were integrated with a charge error worth about 100 ps of skew, and a 25 ps or 50 ps step still gave a pump transfer that was not monotonic between 0 and 20 ps. A 2 ps or 5 ps step and reltol=1e-4 with a 100 ps step agree within about 3 ps, so dll_lock runs with reltol=1e-4. That run did not finish in 30 minutes with whole flops on the taps, so the taps now carry the D input stage of the capture flop, as in phase_spacing.
+
+After these changes dll_lock at tt gives phase_error_ps = 24, with the loop locked 0.23 us after start and a loop gain of 0.34 per reference cycle. About 13 ps of this is accounted for by the pump and the PFD input path, and the rest has not been traced.
