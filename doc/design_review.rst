@@ -138,9 +138,11 @@ Second review
      - ref_buf's allowed ±0.5 % duty error moves the wrap interval by about
        94 ps, which with mismatch and lock error exceeds 188 ps. ref_clk had
        no duty tolerance.
-     - See the DLL notes: ref_clk's duty tolerance is stated in the port table
-       and ``phase_spacing`` runs at both ends of it.
-     - ``phase_spacing``.
+     - The case holds: at tt with no mismatch, 49.5 % and 50.5 % gave wrap
+       intervals of 512 and 713 ps (worst error 112.5 ps). ref_clk is
+       specified at 50 ± 0.2 % (573 and 653 ps, worst 52.4 ps) and
+       ``phase_spacing`` runs at both ends. No duty corrector is built.
+     - ``phase_spacing`` at both duty ends.
    * - S4
      - serious
      - A bright pixel that misses its reset stop reads full scale twice, so

@@ -48,7 +48,7 @@ signed off. `SIGNOFF OPEN` means every failure is on the list in
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V (1.71 to 1.89 V) |
-| ref_clk | in | 100 MHz reference, DUTY_TOLERANCE |
+| ref_clk | in | 100 MHz reference, 50 ± 0.2 % duty (the line passes a duty error on twice to the interval at the wrap) |
 | rst_n | in | power-on reset, active low |
 | ibias | in | 10 µA ± 3 % drawn from vdd through the IP's diode by the sensor's bias generator |
 | col | in | column line, 0.4 to 1.2 V |
