@@ -71,14 +71,17 @@ First review
        three, and the lock error had no share.
      - Budget re-split (mismatch 100 ps, duty and end loading 50 ps, lock
        error 35 ps); the bench drives the line through ref_buf.
-     - ``phase_spacing``, 30 samples a corner.
+     - ``phase_spacing``, 30 samples a corner. Still missed at every corner
+       (the wrap interval, see the note on phase spacing) and listed.
    * - R8
      - serious
      - With the filter held at a rail the slow_cold loop needed about 5.4 us
        to lock.
      - The filter is held at the minimum-delay edge of the replica pair's
        linear range; loop gain 0.08 to 0.5 a cycle.
-     - ``dll_lock`` at every corner, with the control pair written for a plot.
+     - ``dll_lock`` at every corner (lock 0.22 to 0.27 us after start, loop
+       gain 0.30 to 0.37 a cycle), with the control pair plotted in
+       ``doc/plots/dll_lock_tt.png``.
    * - R9
      - serious
      - Three whole rows of about 800 transistors in one run take about 47
@@ -132,7 +135,9 @@ Second review
        grid.
      - A transistor sweep of the stop over one period in 1-LSB steps, with
        every decoded code within 2 LSB.
-     - ``front_stop`` with bench taps. A run fed by the locked line is open.
+     - ``front_stop`` (row ``front_stop_codes``) with bench taps at the 16
+       phases, at every corner, within 1 LSB. A run fed by the locked line
+       is open and listed.
    * - S3
      - serious
      - ref_buf's allowed ±0.5 % duty error moves the wrap interval by about
