@@ -25,7 +25,42 @@ array repeats the column.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/haytap.toml` in a clean clone of commit 34b32c2, run
+by `.ci/run`. Every circuit figure is from the schematic netlists (no layout is drawn
+yet); the model rows have no model yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| lock_phase_error (ps) | ≤ 40 | 24 | 30 | 21 | schematic |
+| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 355 | 250 | 388 | schematic, missed |
+| cmfb_phase_margin (deg) | ≥ 60 | 74.0 | 77.7 | 70.5 | schematic |
+| cds_step (LSB) | ≤ 10 | 4.92 (see below) | not read | not read | schematic |
+| transfer_typical (LSB) | ≤ 10 | 5.53 | | | schematic |
+| power (mW) | ≤ 1.2 | 0.710 | | | schematic |
+| comparator_noise (uV rms at col, .noise estimate) | ≤ 100 | 15.4 | 13.0 | 21.1 | schematic |
+| comparator_delay_spread (ps) | ≤ 600 | 46 | 28 | 108 | schematic |
+| az_phase_margin (deg) | ≥ 60 | 101 | 99 | 104 | schematic |
+| inl, model_agreement | ≤ 2 LSB | | | | model not built |
+| reset_unknowns | 0 | 0 | | | Icarus |
+| line_slowest (ns, project row) | < 15 | 9.27 | 11.25 | 7.59 | schematic |
+| switch_on_resistance (kohm, project row) | ≤ 20 | 3.7 | 8.8 | 2.2 | schematic |
+| ramp_linearity (%, project row) | ≤ 0.2 | 0.094 | 0.148 | 0.081 | schematic |
+| front_stop_codes (project row, 108 stops) | 0 | 0 | 0 | 0 | schematic |
+
+The trim search chose codes 28, 54 and 8 at tt, slow_cold and fast_hot. The loop
+draws 494 uW at tt after lock. The control pair through lock at tt is plotted in
+`doc/plots/dll_lock_tt.png`.
+
+In that run cds was stopped by its 60-minute bench limit during the whole-column row
+at every corner, so no cds_step figure was read; the limit is now 100 minutes. The
+tt figure above (code 751 against an ideal of 755.9 for a 147.6 mV step) is from an
+earlier `signoff sim signoff/haytap.toml cds --corner tt` with the charge pump before
+its cascodes were added. The transfer rows read −43 against −41.0 (dark) and 765
+against 770.5 (a 150.5 mV step).
+
+Bench times in that run (wall time of the longest run on 8 cores): transfer 62 min,
+cds over 60 min (stopped), dll_lock 11 min, front_stop 10 min, dll_range 3 min,
+phase_spacing 38 s a sample, the others under 10 s.
 
 ## Use
 
