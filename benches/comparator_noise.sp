@@ -36,39 +36,43 @@ op
 let power = -i(vdd)*v(vdd)*1e6 - 10e-6*v(vdd)*1e6
 set power = $&power
 
-* low-frequency gain from the summing node, division and noise bandwidth
+* comparator gain from the summing node to o3, division and the first pole
 ac dec 50 10k 1g
 let h = mag(v(x1.o3))
 let glf = h[0]
 let division = mag(v(x1.sp))[0]
 let gain_sum = db(glf/division)
-set bandwidth_of = "v(x1.o3)"
-source $column_lib/noise_bandwidth.ngs
-let enbw = $noise_bandwidth/1e6
 let h1 = mag(v(x1.o1m) - v(x1.o1p))
 let h1lf = h1[0]*0.7071
 meas ac f1 when h1=$&h1lf fall=1
-set glf = $&glf
 set division = $&division
 set gain = $&gain_sum
 let f1 = f1/1e6
-set enbw = $&enbw
 set f1 = $&f1
 
-* integrated output noise over the low-frequency gain
-noise v(x1.o3) vcol dec 50 10k 1g 1
-setplot noise2
+* The figure is referred at o2, the last stage that stays linear through the decision.
+* At the stop edge o2 is less than a fifth of its swing past its crossing, while o3 slews
+* from a rail and its 0.5 MHz pole would hide the front end's noise. The bandwidth that the
+* measured delay implies, 1/(4 x delay), is 3.3 to 3.4 MHz against 5.4 to 8.5 MHz at o2
+* (comparator_delay and this deck at tt, slow_cold and fast_hot, schematic), so o2 gives
+* the larger figure.
+set referred_plus = x1.o2m
+set referred_minus = x1.o2p
+set referred_source = vcol
+source $column_lib/referred_noise.ngs
+let noise_uv = $referred_noise*1e6
+let enbw = $referred_bandwidth/1e6
 let total = onoise_total^2
 let resistors = "onoise_total_r.x1.xr1m.rbody"^2 + "onoise_total_r.x1.xr1m.rhead"^2
 let resistors = resistors + "onoise_total_r.x1.xr1p.rbody"^2 + "onoise_total_r.x1.xr1p.rhead"^2
 let resistors = resistors + "onoise_total_r.x1.xr2m.rbody"^2 + "onoise_total_r.x1.xr2m.rhead"^2
 let resistors = resistors + "onoise_total_r.x1.xr2p.rbody"^2 + "onoise_total_r.x1.xr2p.rhead"^2
 let share = 100*resistors/total
-let noise_uv = onoise_total/$glf*1e6
 
 echo input_noise_uv = $&noise_uv
+echo referral_gain = $referred_gain
+echo noise_bandwidth_mhz = $&enbw
 echo resistor_noise_share_pct = $&share
-echo noise_bandwidth_mhz = $enbw
 echo first_pole_mhz = $f1
 echo gain_db = $gain
 echo input_division = $division

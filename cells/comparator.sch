@@ -426,3 +426,11 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 0 1270 0 1 {name=l99 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 0 1330 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {wire estimate} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1300 0 0 {name=C2m model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l101 sig_type=std_logic lab=o2m}
+C {lab_pin.sym} 420 1330 0 1 {name=l102 sig_type=std_logic lab=o2p}
+T {about 0.2 pF across o2 with C2p, the band-limiting pole near 4 MHz} 480 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1300 0 0 {name=C2p model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1270 0 1 {name=l103 sig_type=std_logic lab=o2p}
+C {lab_pin.sym} 840 1330 0 1 {name=l104 sig_type=std_logic lab=o2m}
+T {turned round against C2m so each output sees one bottom plate} 900 1340 0 0 0.2 0.2 {}

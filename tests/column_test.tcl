@@ -61,6 +61,35 @@ test noise_bandwidth_missing_signal "a node that does not exist gives no figure"
     run_case bandwidth_rc.sp {SIGNAL missing}
 } -returnCodes error -match glob -result *
 
+# noise referred through a differential gain
+set rc_noise [expr {sqrt(4*1.380649e-23*300.15*1e3*1e6*(atan(1000.0) - atan(0.01)))}]
+
+test referred_noise_rc "a 1 kohm resistor behind a 1 MHz pole, gain 7 and -3 to the two outputs" -body {
+    set figures [run_case referred_rc.sp {GAIN_PLUS 7 GAIN_MINUS -3 PLUS p MINUS m SOURCE vin}]
+    list [near [dict get $figures referred_noise] $rc_noise 0.02e-6] \
+        [near [dict get $figures referred_gain] 10 0.01] \
+        [near [dict get $figures referred_bandwidth] [expr {acos(-1)/2*1e6}] 0.02e6]
+} -result {1 1 1}
+
+test referred_noise_swapped "swapped outputs give the same magnitudes" -body {
+    set figures [run_case referred_rc.sp {GAIN_PLUS 7 GAIN_MINUS -3 PLUS m MINUS p SOURCE vin}]
+    list [near [dict get $figures referred_noise] $rc_noise 0.02e-6] [near [dict get $figures referred_gain] 10 0.01]
+} -result {1 1}
+
+test referred_noise_output_resistor "white noise added after the gain is divided by the gain at 10 kHz" -body {
+    set figures [run_case referred_rc.sp {GAIN_PLUS 7 GAIN_MINUS -3 PLUS pout MINUS m SOURCE vin}]
+    set output [expr {4*1.380649e-23*300.15*1e3*(1e9 - 1e4)}]
+    near [dict get $figures referred_noise] [expr {sqrt($rc_noise**2 + $output/100)}] 0.1e-6
+} -result 1
+
+test referred_noise_missing_node "an output that does not exist gives no figure" -body {
+    run_case referred_rc.sp {GAIN_PLUS 7 GAIN_MINUS -3 PLUS missing MINUS m SOURCE vin}
+} -returnCodes error -match glob -result *
+
+test referred_noise_missing_source "a source that does not exist gives no figure" -body {
+    run_case referred_rc.sp {GAIN_PLUS 7 GAIN_MINUS -3 PLUS p MINUS m SOURCE vmissing}
+} -returnCodes error -match glob -result *
+
 # loop margin and worst of two loops
 set margin_a [expected_margin [expr {1000*10.0/11}] 1e6 11e6]
 set margin_b [expected_margin [expr {100*1e6/(1e6 + 1e3)}] 1e6 [expr {1/(2*acos(-1)*1e3*1e6/(1e6 + 1e3)*1.59155e-12)}]]
