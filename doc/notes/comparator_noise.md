@@ -10,7 +10,7 @@ The bench first integrated the output noise at o3 and divided it by the gain to 
 
 The bench now refers the figure to o2, the last stage that stays linear through the decision. In a transient of the comparator_delay deck at a 0.8 V pixel level with o2 saved (schematic, all three corners), o2's differential voltage at the stop edge is 0.13 to 0.19 V past its crossing against a swing of 0.74 to 1.35 V, and o1 is within 70 mV of its crossing. The bandwidth that the measured delay implies, 1/(4 × delay), is 3.3 to 3.4 MHz and is smaller than o2's, so o2 gives the larger figure.
 
-Two MIM capacitors of 7 by 7 um, turned round against each other, now sit across o2 (about 0.2 pF). With the 93 kohm loads they set a band-limiting pole in the linear second stage, outside the auto-zero loop, so the auto-zero phase margin does not move. The first pair still makes about two thirds of the noise, the second pair and the poly loads most of the rest. Current and input capacitance are unchanged.
+Two MIM capacitors of 7 by 7 um, turned round against each other, now sit across o2 (about 0.2 pF). With the 93 kohm loads they set a band-limiting pole in the linear second stage, outside the auto-zero loop, so the auto-zero phase margin does not move. The first pair still makes about three quarters of the noise, and the second pair and the poly loads most of the rest. Current and input capacitance are unchanged.
 
 | Figure (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
