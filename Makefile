@@ -12,7 +12,8 @@ all: netlists logic
 netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem
-$(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+# a parent netlist carries its children, so every schematic is a prerequisite
+$(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch) $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/$(@D) $<
 	@test -s $@

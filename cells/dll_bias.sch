@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=vcp}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=vcn}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=ibias}
-C {opin.sym} -400 120 0 0 {name=p4 lab=vbp}
-C {opin.sym} -400 160 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+T {reference from ibias} 40 -460 0 0 0.3 0.3 {}
+T {control pair and floor} 440 -460 0 0 0.3 0.3 {}
+T {starving biases} 860 -460 0 0 0.3 0.3 {}
+N 0 -400 1380 -400 {lab=vdd}
+N 0 400 1380 400 {lab=vss}
+C {iopin.sym} 0 -400 0 1 {name=p6 lab=vdd}
+C {iopin.sym} 0 400 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=M1
 W=4
 L=2
 nf=1
@@ -25,12 +25,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l_M1_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} -20 0 0 0 {name=l_M1_G sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 -30 0 1 {name=l_M1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l_M1_B sig_type=std_logic lab=vdd}
-T {ibias unit, 2.5 uA} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2
+T {ibias unit, 2.5 uA} 130 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M2
 W=4
 L=2
 nf=1
@@ -44,12 +40,23 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 30 0 1 {name=l_M2_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} 400 0 0 0 {name=l_M2_G sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 440 -30 0 1 {name=l_M2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 0 0 1 {name=l_M2_B sig_type=std_logic lab=vdd}
-T {ibias unit, 2.5 uA} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3
+T {ibias unit, 2.5 uA} 330 -240 0 0 0.2 0.2 {}
+N 120 -330 120 -400 {lab=vdd}
+N 320 -330 320 -400 {lab=vdd}
+N 120 -300 160 -300 {lab=vdd}
+N 160 -300 160 -400 {lab=vdd}
+N 320 -300 360 -300 {lab=vdd}
+N 360 -300 360 -400 {lab=vdd}
+N 80 -300 80 -350 {lab=ibias}
+N 80 -350 280 -350 {lab=ibias}
+N 280 -350 280 -300 {lab=ibias}
+N 20 -350 80 -350 {lab=ibias}
+C {ipin.sym} 20 -350 0 0 {name=p3 lab=ibias}
+N 120 -270 120 -200 {lab=nref}
+N 320 -270 320 -200 {lab=nref}
+N 120 -200 320 -200 {lab=nref}
+N 120 -200 120 170 {lab=nref}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M3
 W=2.5
 L=2
 nf=1
@@ -63,12 +70,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -30 0 1 {name=l_M3_D sig_type=std_logic lab=nref}
-C {lab_pin.sym} 820 0 0 0 {name=l_M3_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 860 30 0 1 {name=l_M3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 0 0 1 {name=l_M3_B sig_type=std_logic lab=vss}
-T {reference diode, 5 uA} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4
+T {reference diode, 5 uA} 130 250 0 0 0.2 0.2 {}
+N 80 200 80 140 {lab=nref}
+N 80 140 120 140 {lab=nref}
+N 80 200 80 280 {lab=nref}
+N 80 280 780 280 {lab=nref}
+N 120 230 120 400 {lab=vss}
+N 120 200 160 200 {lab=vss}
+N 160 200 160 400 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4
 W=12
 L=2
 nf=1
@@ -82,12 +92,58 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -30 0 1 {name=l_M4_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1240 0 0 0 {name=l_M4_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1280 30 0 1 {name=l_M4_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 0 0 1 {name=l_M4_B sig_type=std_logic lab=vss}
-T {pair tail, sets the fastest delay} 1300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M5
+T {pair tail, 24 uA,
+sets the fastest delay} 330 300 0 0 0.2 0.2 {}
+N 280 280 280 200 {lab=nref}
+N 320 230 320 400 {lab=vss}
+N 320 200 360 200 {lab=vss}
+N 360 200 360 400 {lab=vss}
+N 320 170 320 100 {lab=tail}
+N 320 100 720 100 {lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M6
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {control pair, linear
+range about 0.35 V} 540 -110 0 0 0.2 0.2 {}
+N 520 30 520 100 {lab=tail}
+N 520 -30 520 -150 {lab=vbp}
+N 520 0 560 0 {lab=vss}
+C {lab_pin.sym} 560 0 0 1 {name=l1 sig_type=std_logic lab=vss}
+N 420 0 480 0 {lab=vcp}
+C {ipin.sym} 420 0 0 0 {name=p1 lab=vcp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M7
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 720 30 720 100 {lab=tail}
+N 720 -30 720 -400 {lab=vdd}
+N 720 0 760 0 {lab=vss}
+C {lab_pin.sym} 760 0 0 1 {name=l2 sig_type=std_logic lab=vss}
+N 620 40 680 40 {lab=vcn}
+N 680 40 680 0 {lab=vcn}
+C {ipin.sym} 620 40 0 0 {name=p2 lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M5
 W=2
 L=2
 nf=1
@@ -101,50 +157,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -30 0 1 {name=l_M5_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1660 0 0 0 {name=l_M5_G sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1700 30 0 1 {name=l_M5_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 0 0 1 {name=l_M5_B sig_type=std_logic lab=vss}
-T {floor current, bounds the slowest delay} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M6
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 1 {name=l_M6_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 0 0 0 {name=l_M6_G sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2120 30 0 1 {name=l_M6_S sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2120 0 0 1 {name=l_M6_B sig_type=std_logic lab=vss}
-T {control pair, linear range about 0.35 V} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=M7
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 0 1 {name=l_M7_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 260 0 0 {name=l_M7_G sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 20 290 0 1 {name=l_M7_S sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 260 0 1 {name=l_M7_B sig_type=std_logic lab=vss}
-T {control pair, linear range about 0.35 V} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 260 0 0 {name=M8
+T {floor current, bounds
+the slowest delay} 830 300 0 0 0.2 0.2 {}
+N 780 280 780 200 {lab=nref}
+N 820 230 820 400 {lab=vss}
+N 820 200 860 200 {lab=vss}
+N 860 200 860 400 {lab=vss}
+N 820 170 820 -150 {lab=vbp}
+N 520 -150 1300 -150 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M8
 W=2
 L=0.5
 nf=1
@@ -158,12 +179,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 290 0 1 {name=l_M8_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 400 260 0 0 {name=l_M8_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 440 230 0 1 {name=l_M8_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 260 0 1 {name=l_M8_B sig_type=std_logic lab=vdd}
-T {pull-up diode, cells mirror it 4 to 1} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 260 0 0 {name=M9
+T {pull-up diode,
+cells mirror it 4 to 1} 860 -240 0 0 0.2 0.2 {}
+N 920 -330 920 -400 {lab=vdd}
+N 920 -300 960 -300 {lab=vdd}
+N 960 -300 960 -400 {lab=vdd}
+N 920 -270 920 -150 {lab=vbp}
+N 880 -300 880 -220 {lab=vbp}
+N 880 -220 920 -220 {lab=vbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -250 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {holds vbp against
+cell kickback} 960 -120 0 0 0.2 0.2 {}
+N 1020 -280 1020 -400 {lab=vdd}
+N 1020 -220 1020 -150 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M9
 W=2
 L=0.5
 nf=1
@@ -177,12 +206,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 290 0 1 {name=l_M9_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 820 260 0 0 {name=l_M9_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 230 0 1 {name=l_M9_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 260 0 1 {name=l_M9_B sig_type=std_logic lab=vdd}
-T {copies the pull-up current to the pull-down diode} 880 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=M10
+T {copies the pull-up current
+to the pull-down diode} 1150 -230 0 0 0.2 0.2 {}
+N 1120 -330 1120 -400 {lab=vdd}
+N 1120 -300 1160 -300 {lab=vdd}
+N 1160 -300 1160 -400 {lab=vdd}
+N 1080 -300 1080 -150 {lab=vbp}
+N 1120 -270 1120 170 {lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M10
 W=1
 L=0.5
 nf=1
@@ -196,16 +227,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 230 0 1 {name=l_M10_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 260 0 0 {name=l_M10_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 290 0 1 {name=l_M10_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 260 0 1 {name=l_M10_B sig_type=std_logic lab=vss}
-T {pull-down diode, cells mirror it 4 to 1} 1300 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 260 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 230 0 0 {name=l_C1_c0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 290 0 0 {name=l_C1_c1 sig_type=std_logic lab=vbp}
-T {holds vbp against cell kickback} 1720 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 260 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 230 0 0 {name=l_C2_c0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2100 290 0 0 {name=l_C2_c1 sig_type=std_logic lab=vss}
-T {holds vbn against cell kickback} 2140 200 0 0 0.2 0.2 {}
+T {pull-down diode,
+cells mirror it 4 to 1} 1130 300 0 0 0.2 0.2 {}
+N 1080 200 1080 140 {lab=vbn}
+N 1080 140 1120 140 {lab=vbn}
+N 1120 230 1120 400 {lab=vss}
+N 1120 200 1160 200 {lab=vss}
+N 1160 200 1160 400 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 220 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {holds vbn against
+cell kickback} 1260 120 0 0 0.2 0.2 {}
+N 1240 190 1240 60 {lab=vbn}
+N 1120 60 1240 60 {lab=vbn}
+N 1240 250 1240 400 {lab=vss}
+N 1240 60 1340 60 {lab=vbn}
+C {opin.sym} 1340 60 0 0 {name=p5 lab=vbn}
+C {opin.sym} 1300 -150 0 0 {name=p4 lab=vbp}
+C {lab_wire.sym} 220 -200 0 0 {name=l3 sig_type=std_logic lab=nref}
+C {lab_wire.sym} 420 100 0 0 {name=l4 sig_type=std_logic lab=tail}
