@@ -203,7 +203,7 @@ C {lab_pin.sym} 1280 230 0 1 {name=l_MS1_D sig_type=std_logic lab=steer_up_n}
 C {lab_pin.sym} 1240 260 0 0 {name=l_MS1_G sig_type=std_logic lab=up}
 C {lab_pin.sym} 1280 290 0 1 {name=l_MS1_S sig_type=std_logic lab=tail_up}
 C {lab_pin.sym} 1280 260 0 1 {name=l_MS1_B sig_type=std_logic lab=vss}
-T {steering switch} 1300 200 0 0 0.2 0.2 {}
+T {steering switch, up tail to vcn} 1300 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MS2
 W=2
 L=0.15
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1700 230 0 1 {name=l_MS2_D sig_type=std_logic lab=steer_up_p}
 C {lab_pin.sym} 1660 260 0 0 {name=l_MS2_G sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1700 290 0 1 {name=l_MS2_S sig_type=std_logic lab=tail_up}
 C {lab_pin.sym} 1700 260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
-T {steering switch} 1720 200 0 0 0.2 0.2 {}
+T {steering switch, up tail to the dummy} 1720 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=MS3
 W=2
 L=0.15
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2120 230 0 1 {name=l_MS3_D sig_type=std_logic lab=steer_dn_p}
 C {lab_pin.sym} 2080 260 0 0 {name=l_MS3_G sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2120 290 0 1 {name=l_MS3_S sig_type=std_logic lab=tail_dn}
 C {lab_pin.sym} 2120 260 0 1 {name=l_MS3_B sig_type=std_logic lab=vss}
-T {steering switch} 2140 200 0 0 0.2 0.2 {}
+T {steering switch, dn tail to vcp} 2140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS4
 W=2
 L=0.15
@@ -260,7 +260,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l_MS4_D sig_type=std_logic lab=steer_dn_n}
 C {lab_pin.sym} -20 520 0 0 {name=l_MS4_G sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 550 0 1 {name=l_MS4_S sig_type=std_logic lab=tail_dn}
 C {lab_pin.sym} 20 520 0 1 {name=l_MS4_B sig_type=std_logic lab=vss}
-T {steering switch} 40 460 0 0 0.2 0.2 {}
+T {steering switch, dn tail to the dummy} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MK1
 W=8
 L=1
@@ -294,11 +294,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 490 0 1 {name=l_MK2_D sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 860 490 0 1 {name=l_MK2_D sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 820 520 0 0 {name=l_MK2_G sig_type=std_logic lab=vcasn}
 C {lab_pin.sym} 860 550 0 1 {name=l_MK2_S sig_type=std_logic lab=steer_up_p}
 C {lab_pin.sym} 860 520 0 1 {name=l_MK2_B sig_type=std_logic lab=vss}
-T {cascode, keeps the steering tail at one level whichever output it serves} 880 460 0 0 0.2 0.2 {}
+T {dummy branch cascode, equal to MK1 so the tail stays put when idle} 880 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MK3
 W=8
 L=1
@@ -332,11 +332,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 490 0 1 {name=l_MK4_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1700 490 0 1 {name=l_MK4_D sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1660 520 0 0 {name=l_MK4_G sig_type=std_logic lab=vcasn}
 C {lab_pin.sym} 1700 550 0 1 {name=l_MK4_S sig_type=std_logic lab=steer_dn_n}
 C {lab_pin.sym} 1700 520 0 1 {name=l_MK4_B sig_type=std_logic lab=vss}
-T {cascode, keeps the steering tail at one level whichever output it serves} 1720 460 0 0 0.2 0.2 {}
+T {dummy branch cascode, equal to MK3 so the tail stays put when idle} 1720 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MKB
 W=0.42
 L=7
@@ -374,7 +374,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l_MP1_D sig_type=std_logic lab=source_p}
 C {lab_pin.sym} -20 780 0 0 {name=l_MP1_G sig_type=std_logic lab=cmfb_gate}
 C {lab_pin.sym} 20 750 0 1 {name=l_MP1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l_MP1_B sig_type=std_logic lab=vdd}
-T {output source, set by the common mode loop} 40 720 0 0 0.2 0.2 {}
+T {up source, set by the common mode loop} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=MP2
 W=16
 L=2
@@ -393,7 +393,7 @@ C {lab_pin.sym} 440 810 0 1 {name=l_MP2_D sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 400 780 0 0 {name=l_MP2_G sig_type=std_logic lab=cmfb_gate}
 C {lab_pin.sym} 440 750 0 1 {name=l_MP2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 780 0 1 {name=l_MP2_B sig_type=std_logic lab=vdd}
-T {output source, set by the common mode loop} 460 720 0 0 0.2 0.2 {}
+T {dn source, set by the common mode loop} 460 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=MQ1
 W=16
 L=1
@@ -410,7 +410,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 810 0 1 {name=l_MQ1_D sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 820 780 0 0 {name=l_MQ1_G sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 860 750 0 1 {name=l_MQ1_S sig_type=std_logic lab=source_p}
+C {lab_pin.sym} 860 750 0 1 {name=l_MQ1_S sig_type=std_logic lab=pass_p}
 C {lab_pin.sym} 860 780 0 1 {name=l_MQ1_B sig_type=std_logic lab=vdd}
 T {p cascode, output current independent of vcp} 880 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 780 0 0 {name=MQ2
@@ -429,7 +429,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1280 810 0 1 {name=l_MQ2_D sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1240 780 0 0 {name=l_MQ2_G sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 1280 750 0 1 {name=l_MQ2_S sig_type=std_logic lab=source_n}
+C {lab_pin.sym} 1280 750 0 1 {name=l_MQ2_S sig_type=std_logic lab=pass_n}
 C {lab_pin.sym} 1280 780 0 1 {name=l_MQ2_B sig_type=std_logic lab=vdd}
 T {p cascode, output current independent of vcn} 1300 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 780 0 0 {name=MQB
@@ -928,3 +928,216 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2340 0 0 {name=C2 model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 1680 2310 0 0 {name=l_C2_c0 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1680 2370 0 0 {name=l_C2_c1 sig_type=std_logic lab=vss}
 T {loop filter, sets the gain per cycle} 1720 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=MSP1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 2370 0 1 {name=l_MSP1_D sig_type=std_logic lab=pass_p}
+C {lab_pin.sym} 2080 2340 0 0 {name=l_MSP1_G sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2120 2310 0 1 {name=l_MSP1_S sig_type=std_logic lab=source_p}
+C {lab_pin.sym} 2120 2340 0 1 {name=l_MSP1_B sig_type=std_logic lab=vdd}
+T {up switch, up source to vcp; W as the n switches, few mV at 12.5 uA} 2140 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MSP2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2630 0 1 {name=l_MSP2_D sig_type=std_logic lab=park_p}
+C {lab_pin.sym} -20 2600 0 0 {name=l_MSP2_G sig_type=std_logic lab=up}
+C {lab_pin.sym} 20 2570 0 1 {name=l_MSP2_S sig_type=std_logic lab=source_p}
+C {lab_pin.sym} 20 2600 0 1 {name=l_MSP2_B sig_type=std_logic lab=vdd}
+T {up switch, up source to the dummy} 40 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2600 0 0 {name=MSP3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 2630 0 1 {name=l_MSP3_D sig_type=std_logic lab=pass_n}
+C {lab_pin.sym} 400 2600 0 0 {name=l_MSP3_G sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 440 2570 0 1 {name=l_MSP3_S sig_type=std_logic lab=source_n}
+C {lab_pin.sym} 440 2600 0 1 {name=l_MSP3_B sig_type=std_logic lab=vdd}
+T {dn switch, dn source to vcn} 460 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=MSP4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 2630 0 1 {name=l_MSP4_D sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 820 2600 0 0 {name=l_MSP4_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 860 2570 0 1 {name=l_MSP4_S sig_type=std_logic lab=source_n}
+C {lab_pin.sym} 860 2600 0 1 {name=l_MSP4_B sig_type=std_logic lab=vdd}
+T {dn switch, dn source to the dummy} 880 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 2600 0 0 {name=MQ3
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 2630 0 1 {name=l_MQ3_D sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1240 2600 0 0 {name=l_MQ3_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1280 2570 0 1 {name=l_MQ3_S sig_type=std_logic lab=park_p}
+C {lab_pin.sym} 1280 2600 0 1 {name=l_MQ3_B sig_type=std_logic lab=vdd}
+T {dummy branch cascode, equal to MQ1 so source_p stays put} 1300 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 2600 0 0 {name=MQ4
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 2630 0 1 {name=l_MQ4_D sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1660 2600 0 0 {name=l_MQ4_G sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1700 2570 0 1 {name=l_MQ4_S sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 1700 2600 0 1 {name=l_MQ4_B sig_type=std_logic lab=vdd}
+T {dummy branch cascode, equal to MQ2 so source_n stays put} 1720 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MA1
+W=3.2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 2570 0 1 {name=l_MA1_D sig_type=std_logic lab=tail_dummy}
+C {lab_pin.sym} 2080 2600 0 0 {name=l_MA1_G sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2120 2630 0 1 {name=l_MA1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 2600 0 1 {name=l_MA1_B sig_type=std_logic lab=vss}
+T {dummy buffer tail, 5 uA, above the idle imbalance of the four sources} 2140 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MA2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2830 0 1 {name=l_MA2_D sig_type=std_logic lab=mirror_dummy}
+C {lab_pin.sym} -20 2860 0 0 {name=l_MA2_G sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 2890 0 1 {name=l_MA2_S sig_type=std_logic lab=tail_dummy}
+C {lab_pin.sym} 20 2860 0 1 {name=l_MA2_B sig_type=std_logic lab=vss}
+T {dummy buffer input, follows vref} 40 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=MA3
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 2830 0 1 {name=l_MA3_D sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 400 2860 0 0 {name=l_MA3_G sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 440 2890 0 1 {name=l_MA3_S sig_type=std_logic lab=tail_dummy}
+C {lab_pin.sym} 440 2860 0 1 {name=l_MA3_B sig_type=std_logic lab=vss}
+T {dummy buffer feedback input, unity gain} 460 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2860 0 0 {name=MA4
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 2890 0 1 {name=l_MA4_D sig_type=std_logic lab=mirror_dummy}
+C {lab_pin.sym} 820 2860 0 0 {name=l_MA4_G sig_type=std_logic lab=mirror_dummy}
+C {lab_pin.sym} 860 2830 0 1 {name=l_MA4_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 2860 0 1 {name=l_MA4_B sig_type=std_logic lab=vdd}
+T {dummy buffer mirror} 880 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2860 0 0 {name=MA5
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 2890 0 1 {name=l_MA5_D sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1240 2860 0 0 {name=l_MA5_G sig_type=std_logic lab=mirror_dummy}
+C {lab_pin.sym} 1280 2830 0 1 {name=l_MA5_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 2860 0 1 {name=l_MA5_B sig_type=std_logic lab=vdd}
+T {dummy buffer mirror} 1300 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2860 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2830 0 0 {name=l_C3_c0 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1680 2890 0 0 {name=l_C3_c1 sig_type=std_logic lab=vss}
+T {dominant pole of the dummy buffer, takes the switching steps} 1720 2800 0 0 0.2 0.2 {}
