@@ -32,6 +32,7 @@ set spacings {}
 
 # the sixteen intervals in the last window of the held run
 proc spacing {channel duty control offset reference} {
+    lock::extend $channel
     set names edge_ref
     set times [list $reference]
     set text ""

@@ -7,12 +7,16 @@ namespace eval lock {
     variable coarse_steps 6
     variable fine_steps 6
 
-    # settling after a control step, in periods; the line's bias nodes take about 16 ns
+    # settling in periods from power-up, after a duty change and after a control step;
+    # the line's bias nodes settle with about 16 ns and more slowly from power-up
+    # The held run steps at 20 ps at most: at 50 ps the charge of a period scattered by
+    # about 0.15 fC (13 ps of tapn7) from one period to the next.
     variable first_periods 6
-    variable step_periods 4
+    variable duty_periods 4
+    variable step_periods 3
 
     # a control step worth less than this much tapn7 movement ends the search
-    variable resolution 1e-12
+    variable resolution 2e-12
 
     # end of the held run so far, and whether it has started
     variable clock_time 0
@@ -175,7 +179,7 @@ proc lock::coarse {channel} {
     for {set step 0} {$step < $coarse_steps} {incr step} {
         set middle [falsi $low $late_low $high $late_high]
         set late [late_by $channel $middle]
-        if {abs($late) < 20e-12} break
+        if {abs($late) < 50e-12} break
 
         # Illinois step: halve the end that stayed, so the bracket closes from both sides
         if {$late > 0} {
@@ -194,53 +198,86 @@ proc lock::coarse {channel} {
     return [list $middle $slope]
 }
 
-# run on to the next period boundary (6 ns after a ref rise, between pulses) after the
-# given number of periods; charge, lateness and the window
+# Run on by whole periods to the next boundary (6 ns after a ref rise, between pulses)
+# and read the pump's charge and tapn7's lateness over the last period. Only that period
+# runs at the tight tolerance, which the charge needs.
 proc lock::hold {channel periods} {
     variable period
     variable clock_time
     variable running
+    set settled [format %.6g [expr {$clock_time + ($periods - 1) * $period}]]
     set clock_time [expr {$clock_time + $periods * $period}]
     set end [format %.6g $clock_time]
-    set begin [format %.6g [expr {$clock_time - $period}]]
-    ask $channel "stop when time = $end"
+    ask $channel "option reltol=1e-3"
+    ask $channel "stop when time = $settled"
     if {$running} {
         ask $channel "resume"
     } else {
-        ask $channel "tran 50p 10u 0 50p"
+        ask $channel "tran 20p 10u 0 20p"
         set running 1
     }
+    ask $channel "option reltol=1e-4"
+    ask $channel "stop when time = $end"
+    ask $channel "resume"
     ask $channel "let pump_current = (i(vsense_p) + i(vsense_n)) / 2"
-    set text [ask $channel "meas tran charge integ pump_current from=$begin to=$end"]
-    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$begin"]
-    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$begin"]
+    set text [ask $channel "meas tran charge integ pump_current from=$settled to=$end"]
+    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$settled"]
+    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$settled"]
     lassign [phase::figures $text {charge edge_ref edge_fb}] charge reference feedback
     puts [format "lock: %s s, %.4g C, tapn7 %.1f ps" $end $charge [expr {($feedback - $reference) * 1e12}]]
-    return [list $charge [expr {$feedback - $reference}] $begin $reference]
+    return [list $charge [expr {$feedback - $reference}] $reference]
 }
 
-# search on the held run for zero net pump charge; returns {control offset window_start ref_edge slope}
-proc lock::fine {channel control slope periods} {
+# one more period of the held run, for edges that fall after the last window
+proc lock::extend {channel} {
+    variable period
+    variable clock_time
+    set clock_time [expr {$clock_time + $period}]
+    ask $channel "stop when time = [format %.6g $clock_time]"
+    ask $channel "resume"
+}
+
+# first step of the held search: tapn7 onto ref, by at least a separation worth of time,
+# so that the two points give the charge per volt
+proc lock::first_step {control offset slope separation} {
+    foreach value [list $control $offset $slope $separation] {number $value "step input"}
+    if {$slope == 0} {error "no lateness slope"}
+    set step [expr {-$offset / $slope}]
+    if {abs($step * $slope) < $separation} {
+        set direction [expr {$offset * $slope > 0 ? -1 : 1}]
+        set step [expr {$direction * $separation / abs($slope)}]
+    }
+    return [expr {$control + $step}]
+}
+
+# Newton steps on the held run with the charge per volt of the first two points, until
+# a step would move tapn7 by less than the resolution.
+# Returns {control offset ref_edge slope charge_slope}.
+proc lock::fine {channel control slope periods {charge_slope {}}} {
     variable fine_steps
     variable step_periods
     variable resolution
     apply $channel $control
-    lassign [hold $channel $periods] charge offset begin reference
-    set next [expr {$control - $offset / $slope}]
-    for {set step 0} {$step < $fine_steps} {incr step} {
+    lassign [hold $channel $periods] charge offset reference
+    if {$charge_slope eq ""} {
+        set next [first_step $control $offset $slope 30e-12]
         apply $channel $next
-        lassign [hold $channel $step_periods] next_charge next_offset begin reference
-        if {$next_offset != $offset && $next != $control} {
-            set slope [expr {($next_offset - $offset) / ($next - $control)}]
-        }
-        set guess [secant $control $charge $next $next_charge]
+        lassign [hold $channel $step_periods] next_charge next_offset reference
+        if {$next_charge == $charge} {error "the pump charge does not move with the control"}
+        set charge_slope [expr {($next_charge - $charge) / ($next - $control)}]
+        set slope [expr {($next_offset - $offset) / ($next - $control)}]
         set control $next
         set charge $next_charge
         set offset $next_offset
-        if {abs(($guess - $control) * $slope) < $resolution} {
-            return [list $control $offset $begin $reference $slope]
+    }
+    for {set step 0} {$step < $fine_steps} {incr step} {
+        set move [expr {-$charge / $charge_slope}]
+        if {abs($move * $slope) < $resolution} {
+            return [list $control $offset $reference $slope $charge_slope]
         }
-        set next $guess
+        set control [expr {$control + $move}]
+        apply $channel $control
+        lassign [hold $channel $step_periods] charge offset reference
     }
     error [format "no zero of the pump charge after %d steps: %.3g C at %.5f V" $fine_steps $charge $control]
 }
@@ -258,24 +295,25 @@ proc lock::pair {channel} {
 # against ref's at the control of zero net pump charge.
 proc lock::search {channel duties {each {}}} {
     variable first_periods
+    variable duty_periods
     variable clock_time
     variable running
     set results {}
     ask $channel "alter @vclock\[pulse\] = \[ [clock_wave [lindex $duties 0]] \]"
     lassign [coarse $channel] control slope
-    ask $channel "option reltol=1e-4"
     set clock_time 6e-9
     set running 0
     set periods $first_periods
+    set charge_slope {}
     foreach duty $duties {
         ask $channel "alter @vclock\[pulse\] = \[ [clock_wave $duty] \]"
-        lassign [fine $channel $control $slope $periods] control offset begin reference slope
+        lassign [fine $channel $control $slope $periods $charge_slope] control offset reference slope charge_slope
         lassign [pair $channel] vcp vcn
         if {$each ne ""} {
             {*}$each $channel $duty $control $offset $reference
         }
         lappend results [list $vcp $vcn $offset]
-        set periods $first_periods
+        set periods $duty_periods
     }
     return $results
 }
