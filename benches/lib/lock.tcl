@@ -11,8 +11,8 @@ namespace eval lock {
     # the line's bias nodes settle with about 16 ns and more slowly from power-up
     # The held run steps at 20 ps at most: at 50 ps the charge of a period scattered by
     # about 0.15 fC (13 ps of tapn7) from one period to the next.
-    variable first_periods 6
-    variable duty_periods 4
+    variable first_periods 8
+    variable duty_periods 5
     variable step_periods 3
 
     # a control step worth less than this much tapn7 movement ends the search
