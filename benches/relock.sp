@@ -91,7 +91,7 @@ save v(ref) v(tapn7) v(vcp) v(vcn)
 
 * the tolerance of dll_lock, for the same reason
 option reltol=1e-4
-tran 100p 2.45u 0 100p
+tran 100p 1.7u 0 100p
 
 * control pair when the reference returns
 meas tran stopped_vcp find v(vcp) at=449n
@@ -105,8 +105,8 @@ set lock_fb = "v(tapn7)"
 set lock_level = $&half
 set lock_period = 10e-9
 set lock_from = 470e-9
-set lock_edges = 196
-set lock_settled = 2.2e-6
+set lock_edges = 121
+set lock_settled = 1.45e-6
 set lock_band = 40e-12
 source $dll_lib/lock_error.ngs
 
