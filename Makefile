@@ -3,7 +3,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test check row plots clean
+.PHONY: all netlists logic test check row plots clean contributions
 
 all: netlists logic
 
@@ -35,3 +35,7 @@ plots: all
 
 clean:
 	rm -rf $(BUILD)
+
+# mismatch contribution table of the delay line at tt (doc/notes/dll_phase_spacing.md)
+contributions: netlists
+	tclsh scripts/line_contributions.tcl $(BUILD)/netlist $(BUILD)/contributions

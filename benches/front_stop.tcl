@@ -1,4 +1,8 @@
 source benches/lib/logic.tcl
+source benches/lib/lock.tcl
+
+# "line": taps from the delay line locked at this corner, else from bench sources
+set line [expr {[lindex $argv 0] eq "line"}]
 
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
@@ -12,6 +16,55 @@ set conversion_length [expr {6 * $period}]
 set first [expr {2 * $period}]
 set edge 100e-12
 
+# the line's loads outside the column: the phase detector's input on tapn7
+set tap_loads [list \
+    "xpfd_fb_p pfd_fb tapn7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+    "xpfd_fb_n pfd_fb tapn7 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"]
+
+# ref_clk through ref_buf, and the line held at the locked control pair
+proc line_sources {vcp vcn} {
+    global period edge tap_loads
+    set lines [list \
+        "vclock clock_source vss pulse(0 \{vdd\} 0 $edge $edge [expr {$period / 2 - $edge}] $period)" \
+        "rclock clock_source ref_clk 50" \
+        "xbuf ref_clk ref_p ref_n ref vdd vss ref_buf" \
+        "cref ref vss 20f" \
+        "vcontrol_p control_p vss $vcp" "rcontrol_p control_p vcp 1k" "ccontrol_p vcp vss 2p" \
+        "vcontrol_n control_n vss $vcn" "rcontrol_n control_n vcn 1k" "ccontrol_n vcn vss 2p" \
+        "isensor ibias vss 10u" "rshunt ibias vss 100meg" \
+        "xcore ref_p ref_n vcp vcn ibias [join [logic::bus tap 8]] [join [logic::bus tapn 8]] vdd vss dll_core"]
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend lines "xd$k ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    }
+    return [list {*}$lines {*}$tap_loads]
+}
+
+# ref's first rise after its source's, from a short run of the buffer and line alone
+proc reference_delay {} {
+    global dir vcp vcn
+    set handle [open $dir/reference_delay.sp w]
+    puts $handle "reference delay
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+vsupply vdd 0 {vdd}
+vground vss 0 0
+[join [line_sources $vcp $vcn] \n]
+.csparam half={vdd/2}
+.control
+set num_threads=1
+save ref
+tran 10p 12n
+meas tran ref_rise when v(ref)=\$&half rise=2
+echo \"ref_delay = \$&ref_rise\"
+.endc
+.end"
+    close $handle
+    set figures [logic::figures [exec ngspice -b $dir/reference_delay.sp 2>@1]]
+    set delay [expr {[dict get $figures ref_delay] - 10e-9}]
+    if {$delay <= 0 || $delay >= 2e-9} {error "ref delay out of range: $delay"}
+    return $delay
+}
+
 # Stop offsets from the arming edge, by source time. The captures and the
 # stop register see the stop about 0.25 ns after its source, so the edge
 # sweeps reach further before each edge than after it. The tap7 capture
@@ -22,11 +75,24 @@ set offsets {}
 for {set phase 0} {$phase < 16} {incr phase} {
     lappend offsets [expr {2 * $period + ($phase + 0.5) * $lsb}]
 }
-for {set step -45} {$step <= 10} {incr step} {
-    lappend offsets [expr {2 * $period + $step * 10e-12}]
-}
-for {set step -45} {$step <= -10} {incr step} {
-    lappend offsets [expr {2.5 * $period + $step * 10e-12}]
+if {$line} {
+    # the locked line: ref edges lag their source by the buffer's delay
+    lassign [lock::control [join $tap_loads \n] line_lock] vcp vcn lock_offset
+    puts [format "line locked at %.4f V and %.4f V, tapn7 %.1f ps from ref" $vcp $vcn $lock_offset]
+    set ref_delay [reference_delay]
+    set offsets [lmap offset $offsets {expr {$offset + $ref_delay}}]
+    foreach center {2 2.5} {
+        for {set step -7} {$step <= 2} {incr step} {
+            lappend offsets [expr {$center * $period + $ref_delay + $step * 60e-12}]
+        }
+    }
+} else {
+    for {set step -45} {$step <= 10} {incr step} {
+        lappend offsets [expr {2 * $period + $step * 10e-12}]
+    }
+    for {set step -45} {$step <= -10} {incr step} {
+        lappend offsets [expr {2.5 * $period + $step * 10e-12}]
+    }
 }
 set total [llength $offsets]
 
@@ -64,18 +130,22 @@ proc pwl {points vdd} {
     return "pwl($text)"
 }
 
-# Sixteen phases from bench sources through a source impedance. The taps
-# move only from 2 ns before each stop to 1 ns after it, which cuts the
-# timepoints fivefold, and the captures never sample them elsewhere.
-set sources {}
-lappend sources "vref ref_source vss pulse(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)"
-lappend sources "rref ref_source ref 200"
-lappend sources "cref ref vss 30f"
-for {set k 0} {$k < 8} {incr k} {
-    set points [logic::windowed_clock [expr {($k + 1) * $lsb}] $period $windows $edge]
-    lappend sources "vtap$k tap${k}_source vss [pwl $points $vdd]"
-    lappend sources "rtap$k tap${k}_source tap$k 200"
-    lappend sources "ctap$k tap$k vss 10f"
+# Bench taps are sixteen phases from sources through a source impedance.
+# They move only from 2 ns before each stop to 1 ns after it, which cuts
+# the timepoints fivefold, and the captures never sample them elsewhere.
+if {$line} {
+    set sources [line_sources $vcp $vcn]
+} else {
+    set sources {}
+    lappend sources "vref ref_source vss pulse(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)"
+    lappend sources "rref ref_source ref 200"
+    lappend sources "cref ref vss 30f"
+    for {set k 0} {$k < 8} {incr k} {
+        set points [logic::windowed_clock [expr {($k + 1) * $lsb}] $period $windows $edge]
+        lappend sources "vtap$k tap${k}_source vss [pwl $points $vdd]"
+        lappend sources "rtap$k tap${k}_source tap$k 200"
+        lappend sources "ctap$k tap$k vss 10f"
+    }
 }
 
 set outputs [list {*}[logic::bus count 9] {*}[logic::bus fine 8] bit0cap stopped]

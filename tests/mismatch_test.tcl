@@ -44,3 +44,12 @@ test mismatch-probe-signs "an nfet's gate is lowered and a pfet's raised" -body 
         [regexp -line {^vXMA in_XMA in dc \{-shift_XMA\}$} $copy] \
         [regexp -line {^vXMB in_XMB in dc \{shift_XMB\}$} $copy]
 } -result {1 1 1 1}
+
+test mismatch-devices-one-subckt "the devices of the next subckt are left out" -body {
+    llength [mismatch::devices [cell_text] pair]
+} -result 2
+
+test mismatch-probe-one-subckt "the copy ends with its own subckt" -body {
+    set copy [mismatch::probe_copy [cell_text] pair pair_probe]
+    list [regexp {XMC} $copy] [regexp -all {\.ends} $copy]
+} -result {0 1}

@@ -27,9 +27,10 @@ proc mismatch::vt_sigma {model width length} {
 }
 
 # The devices of one subckt in a netlist: name, drain, gate, source, bulk,
-# model, W and L, with continuation lines joined.
+# model, W and L, with continuation lines joined. Every quantifier ahead of
+# the body is lazy, because Tcl takes a pattern's greed from its first one.
 proc mismatch::devices {text cell} {
-    if {![regexp -nocase "\\.subckt $cell \[^\n\]*\n(.*?)\n\\.ends" $text -> body]} {
+    if {![regexp -nocase "\\.subckt $cell \[^\n\]*?\n(.*?)\n\\.ends" $text -> body]} {
         error "no subckt $cell"
     }
     set body [string map [list "\n+" " "] $body]
@@ -51,7 +52,7 @@ proc mismatch::devices {text cell} {
 # reached through a source of parameter shift_<device>. A positive shift
 # weakens the device: it lowers an nfet's gate and raises a pfet's.
 proc mismatch::probe_copy {text cell copy} {
-    if {![regexp -nocase "(\\.subckt $cell \[^\n\]*\n)(.*?)(\n\\.ends)" $text -> head body tail]} {
+    if {![regexp -nocase "(\\.subckt $cell \[^\n\]*?\n)(.*?)(\n\\.ends)" $text -> head body tail]} {
         error "no subckt $cell"
     }
     set body [string map [list "\n+" " "] $body]
