@@ -3,7 +3,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test check row plots clean contributions
+.PHONY: all netlists logic test check row plots clean contributions crossings
 
 all: netlists logic
 
@@ -39,3 +39,18 @@ clean:
 # mismatch contribution table of the delay line at tt (doc/notes/dll_phase_spacing.md)
 contributions: netlists
 	tclsh scripts/line_contributions.tcl $(BUILD)/netlist $(BUILD)/contributions
+
+# block benches at the crossings of the specification's ranges, outside CI
+# (doc/notes/crossings.md); make -j runs the benches side by side
+CROSSING_BENCHES := dll_range cp_loop relock comparator_noise comparator_delay az_loop switches ramp front_stop
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_passives_low fast_hot_passives_high
+
+crossings: $(CROSSING_BENCHES:%=crossing-%)
+
+crossing-%: all
+	@mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml $* --corner $$corner -j 1 --out $(BUILD)/crossings/$*.$$corner \
+			> $(BUILD)/crossings/$*.$$corner.log 2>&1; \
+		tail -n 3 $(BUILD)/crossings/$*.$$corner.log; \
+	done

@@ -56,8 +56,10 @@ First review
      - A stopped reference drives the line to its slowest end. Beyond 15 ns
        the loop relocks at 1.5 periods and every fine code is wrong.
      - A floor current in dll_bias bounds the slowest line.
-     - ``dll_range`` (row ``line_slowest``) at every corner. The relock run
-       from the slowest end is open.
+     - ``dll_range`` (row ``line_slowest``) and ``relock`` (row
+       ``relock_phase_error``: the reference stops for 400 ns, the pump
+       drives the filter to the slow end, and the loop must relock at half a
+       period) at every corner.
    * - R6
      - serious
      - With the first stage's pole near 540 MHz the comparator's noise to
@@ -136,8 +138,8 @@ Second review
      - A transistor sweep of the stop over one period in 1-LSB steps, with
        every decoded code within 2 LSB.
      - ``front_stop`` (row ``front_stop_codes``) with bench taps at the 16
-       phases, at every corner, within 1 LSB. A run fed by the locked line
-       is open and listed.
+       phases, and ``line_stop`` (row ``line_stop_codes``) fed by the line
+       locked at that corner, at every corner, within 1 LSB.
    * - S3
      - serious
      - ref_buf's allowed ±0.5 % duty error moves the wrap interval by about
@@ -154,3 +156,102 @@ Second review
        S − R is 0 and it comes out black.
      - A reset conversion with no stop forces the result to +4095.
      - Icarus column_back cases with and without a signal stop.
+
+Review of the landed first cut
+------------------------------
+
+The whole column at typical was read as at a design review: netlists, bench
+decks and the logs of a clean-clone sign-off run, with short trial runs where
+a case needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - phase_spacing missed at every corner (355, 250 and 388 ps worst of 30
+       samples at tt, slow_cold and fast_hot). Every miss was the wrap
+       interval, tap7 to tapn0, whose sigma of about 100 ps sums the
+       difference between the two halves of eight cells built from
+       minimum devices.
+     - A contribution table at tt showed the input nfets (0.5/0.15 um, 44 mV
+       sigma) moving their own interval by 28 ps and the wrap interval by
+       25 ps a sigma. They are now 2/0.15 um, and ref_buf's line drivers
+       were widened for the heavier line input. The table and the attempts
+       are in the note on the delay line.
+     - ``phase_spacing``, 30 samples at both ref_clk duty limits, every
+       corner.
+   * - L2
+     - serious
+     - The pump's tails and sources stayed on and were only steered between
+       vcp and vcn, so a 1 % difference between its sides (125 nA sunk from
+       vcp, dll_lock at tt) moved the lock point from 23 ps early to 58 ps
+       late. One sigma is near 2 %, and no row held mismatch in the loop.
+     - Every source and tail is steered to its output only during its
+       pulse, and to a dummy node held at vref otherwise. phase_spacing
+       takes the control pair at which pfd and charge_pump put no net charge
+       on the filter, with ref_buf, pfd, charge_pump and dll_core in the
+       mismatch sample.
+     - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
+       ``cp_loop`` in each pulse state.
+   * - L3
+     - serious
+     - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a
+       node that slews from a rail in a conversion. Referred at o2, the same
+       .noise run gave 78.6, 61.1 and 110.0 uV at tt, slow_cold and
+       fast_hot (noise bandwidth 16 to 22 MHz), so the row could not fail if
+       the front end's noise doubled.
+     - The figure is referred at o2, the last stage that stays linear
+       through the decision; the bandwidth that the measured delay implies
+       (3.3 to 3.4 MHz) gives a smaller figure. Two 7 by 7 um MIM capacitors
+       across o2 put the band-limiting pole in the linear second stage.
+     - ``comparator_noise``, ``comparator_delay`` and ``az_loop`` at every
+       corner.
+   * - L4
+     - moderate
+     - The loop-alone decks of cds and transfer ran at the default reltol
+       and handed over a loop whose tapn7 edge stood 103, -122 and -6 ps
+       from the reference at tt, slow_cold and fast_hot.
+     - L4_FIX
+     - ``cds`` and ``transfer`` print the start offset and fail above 40 ps.
+   * - L5
+     - serious
+     - A whole-column row cost about 45 CPU-minutes, and the clean-clone CI
+       run about 390 CPU-minutes and 71 minutes on 8 cores, three quarters
+       of a row in column_front's hd transistors.
+     - L5_FIX
+     - The CPU-minutes of each bench in the README's bench table.
+   * - L6
+     - moderate
+     - The cds bench fixed the photodiode's charge, so the slow_cold row
+       applied a 95.7 mV step instead of 150 mV.
+     - L6_FIX
+     - ``cds`` prints ``step_mv`` at every corner.
+   * - L7
+     - serious
+     - No transistor row drove column_front from the locked line, so a
+       stuck or reversed tap capture could pass every row.
+     - ``line_stop`` holds the line at the control where the loop locks at
+       that corner and steps the stop over a period in 1-LSB steps and
+       across both reference edges into the transistor column_front.
+     - ``line_stop`` (row ``line_stop_codes``) at every corner.
+   * - L8
+     - serious (readability)
+     - The leaf schematics were grids of devices joined only by labels.
+     - delay_cell, dll_bias and dll_core are drawn with wires, supplies at
+       the top and bottom, the delay cell and the tap load as symbols placed
+       in a row, and the reason for each size beside each device. The other
+       leaf cells follow with the calibration logic.
+     - Read at the next review.
+   * - L9
+     - moderate
+     - The ramp trim is not monotonic at tt: span code 3066 at trim 28 and
+       3034 at trim 32.
+     - Open: equal unit sources come with the calibration logic.
+     - Open.
