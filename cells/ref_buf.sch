@@ -106,7 +106,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l_M3p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l_M3p_B sig_type=std_logic lab=vdd}
 T {slow edge like a cell output, sized for the line input of two cells} 1720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M3n
-W=0.7
+W=1.0
 L=0.2
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l_M3n_D sig_type=std_logic lab=ref_p}
 C {lab_pin.sym} 2080 0 0 0 {name=l_M3n_G sig_type=std_logic lab=pass_p}
 C {lab_pin.sym} 2120 30 0 1 {name=l_M3n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l_M3n_B sig_type=std_logic lab=vss}
-T {slow edge like a cell output, sized for the line input of two cells} 2140 -60 0 0 0.2 0.2 {}
+T {wider than M5n, so the launch by the falling reference keeps time with the rising one} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M4p
 W=1
 L=0.15
@@ -163,7 +163,7 @@ C {lab_pin.sym} 440 290 0 1 {name=l_M4n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 260 0 1 {name=l_M4n_B sig_type=std_logic lab=vss}
 T {first of two for ref_n} 460 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 260 0 0 {name=M5p
-W=1.4
+W=2.3
 L=0.2
 nf=1
 mult=1
@@ -180,7 +180,7 @@ C {lab_pin.sym} 860 290 0 1 {name=l_M5p_D sig_type=std_logic lab=ref_n}
 C {lab_pin.sym} 820 260 0 0 {name=l_M5p_G sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 860 230 0 1 {name=l_M5p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 260 0 1 {name=l_M5p_B sig_type=std_logic lab=vdd}
-T {slow edge like a cell output, sized for the line input of two cells} 880 200 0 0 0.2 0.2 {}
+T {wider than M3p, so the launch by the falling reference keeps time with the rising one} 880 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=M5n
 W=0.7
 L=0.2
