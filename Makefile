@@ -1,11 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test check row plots clean contributions crossings
+.PHONY: all netlists logic gds test check row plots layout_plot clean contributions crossings
 
-all: netlists logic
+all: netlists logic gds
 
 -include mk/*.mk
 
@@ -18,12 +19,25 @@ $(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch) $(wildcard cells/*
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/$(@D) $<
 	@test -s $@
 
+gds: $(BUILD)/gds/dll_core.gds
+
+# the script writes its cells beside the GDS, so it runs in that folder
+$(BUILD)/gds/dll_core.gds: layout/dll_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dll_core.tcl </dev/null
+	@test -s $@
+
 test: all
 	tclsh tests/run.tcl
 
+# every configuration runs whole even when an earlier one fails
 check: all
-	signoff run signoff/haytap.toml
-	tclsh tests/run.tcl
+	status=0; \
+	signoff run signoff/haytap.toml || status=1; \
+	signoff run signoff/dll_core.toml || status=1; \
+	tclsh tests/run.tcl || status=1; \
+	exit $$status
 
 row: all
 	signoff sim signoff/haytap.toml transfer --corner tt
@@ -32,6 +46,11 @@ row: all
 plots: all
 	signoff sim signoff/haytap.toml dll_lock --corner tt
 	gnuplot -e "data='$(BUILD)/signoff/haytap.sim.dll_lock/spec/dll_lock/tt/dll_lock_control.txt'; output='doc/plots/dll_lock_tt.png'; corner='tt'" scripts/plot_lock.gp
+
+# the drawn line core, from the GDS that make gds writes
+layout_plot: gds
+	klayout -zz -rd gds=$(BUILD)/gds/dll_core.gds -rd png=doc/plots/dll_core_layout.png \
+		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/layout_plot.py
 
 clean:
 	rm -rf $(BUILD)

@@ -79,7 +79,7 @@ N 120 230 120 400 {lab=vss}
 N 120 200 160 200 {lab=vss}
 N 160 200 160 400 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4
-W=12
+W=13
 L=2
 nf=1
 mult=1
@@ -92,8 +92,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pair tail, 24 uA,
-sets the fastest delay} 330 300 0 0 0.2 0.2 {}
+T {pair tail, 26 uA, sets the fastest
+delay with the drawn line's wiring} 330 300 0 0 0.2 0.2 {}
 N 280 280 280 200 {lab=nref}
 N 320 230 320 400 {lab=vss}
 N 320 200 360 200 {lab=vss}
@@ -144,7 +144,7 @@ N 620 40 680 40 {lab=vcn}
 N 680 40 680 0 {lab=vcn}
 C {ipin.sym} 620 40 0 0 {name=p2 lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M5
-W=2
+W=4
 L=2
 nf=1
 mult=1
@@ -157,8 +157,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {floor current, bounds
-the slowest delay} 830 300 0 0 0.2 0.2 {}
+T {floor current, 8 uA, keeps the slowest
+drawn line under 1.5 periods} 830 300 0 0 0.2 0.2 {}
 N 780 280 780 200 {lab=nref}
 N 820 230 820 400 {lab=vss}
 N 820 200 860 200 {lab=vss}

@@ -183,27 +183,3 @@ N 2400 240 2400 360 {lab=tap7}
 C {tap_load.sym} 2460 240 0 0 {name=xload7}
 N 2360 100 2360 440 {lab=tapn7}
 N 2360 440 2360 540 {lab=tapn7}
-C {capa.sym} 2460 460 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 2360 430 2460 430 {lab=tapn7}
-N 2460 490 2460 500 {lab=vss}
-C {capa.sym} 2780 -170 0 0 {name=C2
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-N 2700 -200 2780 -200 {lab=vbn}
-N 2780 -140 2780 -100 {lab=vss}
-C {lab_pin.sym} 2780 -100 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {capa.sym} 2840 -190 0 0 {name=C3
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-N 2700 -220 2840 -220 {lab=vbp}
-N 2840 -160 2840 -100 {lab=vss}
-C {lab_pin.sym} 2840 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {estimated wire loads, until the extracted layout holds them} 2400 -280 0 0 0.2 0.2 {}

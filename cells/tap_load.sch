@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {gate load of the phase detector's input, so every tap is loaded alike} -20 -280 0 0 0.25 0.25 {}
-N -20 -200 300 -200 {lab=vdd}
-N -20 200 300 200 {lab=vss}
+N -20 -200 220 -200 {lab=vdd}
+N -20 200 220 200 {lab=vss}
 C {iopin.sym} -20 -200 0 1 {name=p2 lab=vdd}
 C {iopin.sym} -20 200 0 1 {name=p3 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP
@@ -52,12 +52,3 @@ N 80 100 40 100 {lab=tap}
 N 40 -100 40 100 {lab=tap}
 N -20 0 40 0 {lab=tap}
 C {ipin.sym} -20 0 0 0 {name=p1 lab=tap}
-C {capa.sym} 260 0 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated tap wire, until
-the extracted layout holds it} 280 -10 0 0 0.2 0.2 {}
-N 40 -30 260 -30 {lab=tap}
-N 260 30 260 200 {lab=vss}
