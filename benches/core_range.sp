@@ -57,7 +57,7 @@ xg7 vss tapn7 vss vss vss vdd vdd r7 sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 save v(ref_p) v(tap7)
 
-tran 10p 100n
+tran 20p 60n
 meas tran slow_launch when v(ref_p)=$&half rise=2
 meas tran slow_arrive when v(tap7)=$&half rise=1 td=slow_launch
 let slowest = (slow_arrive - slow_launch) * 1e9
@@ -65,7 +65,7 @@ set slowest_value = $&slowest
 
 alter vcontrol_p dc = $&vdd_level
 alter vcontrol_n dc = 0
-tran 10p 100n
+tran 20p 60n
 meas tran fast_launch when v(ref_p)=$&half rise=2
 meas tran fast_arrive when v(tap7)=$&half rise=1 td=fast_launch
 let fastest = (fast_arrive - fast_launch) * 1e9
