@@ -6,6 +6,14 @@ The cell was narrowed from 23.5 to 15.4 um (two-finger starving PMOS, 0.45 um be
 
 The equal-length routing of out_p and out_n was kept. Without it the two halves of every cell would carry loads some 4 um of track apart, a systematic version of the wrap-interval error in the note on the wrap interval under mismatch.
 
-This is not fixed in the layout. The line's range has to be recovered in the circuit with the extracted loads in view: a larger floor current in dll_bias for the slow end, and stronger starving devices or smaller line-node gate loads for the fast end. The core_range rows of the dll_core configuration hold the extracted line to the budget at every corner.
+The range was recovered in the circuit with the extracted loads in view. In dll_bias the floor mirror was doubled (W 2 to 4 um, about 8 uA), which sets the slow end, and the pair tail went from 12 to 13 um (about 26 uA) for the fast end; the layout script draws the same sizes. `signoff run signoff/dll_core.toml` then gave these figures on the extraction (capacitance only), with DRC and LVS clean:
 
-The slow extracted line also stops `phase_spacing` at tt. Its search starts at the slow end of the control range, where tapn7's first edge now arrives after the 22 ns transient ends, and the measure fails. A copy of the bench with a 40 ns transient, run once at tt without mismatch, locked at a control of 0.033 V and gave a worst interval error of 105 ps on the extracted core (intervals from 552 to 730 ps) against 163 ps on the schematic (462 to 663 ps), which locked at -0.180 V.
+| Corner | core_fastest (ns, at most 3.6) | core_slowest (ns, 6.8 to 15) |
+|---|---|---|
+| tt | 2.77 | 8.98 |
+| slow_cold | 3.36 | 10.52 |
+| fast_hot | 2.44 | 7.82 |
+
+`signoff sim signoff/haytap.toml dll_range --corner slow_cold`, on the same extraction with ref_buf driving the line, gave line_slowest 10.51 ns and a fastest line of 3.34 ns.
+
+Before the bias change the slow extracted line also stopped `phase_spacing` at tt. Its search starts at the slow end of the control range, where tapn7's first edge then arrived after the 22 ns transient ended, and the measure fails. A copy of the bench with a 40 ns transient, run once at tt without mismatch, locked at a control of 0.033 V and gave a worst interval error of 105 ps on the extracted core (intervals from 552 to 730 ps) against 163 ps on the schematic (462 to 663 ps), which locked at -0.180 V.
