@@ -89,9 +89,13 @@ set dll_lib = $ROOT/benches/lib
 save v(ref) v(tapn7) v(vcp) v(vcn) i(vmeter)
 
 * At the default reltol the 250 ps pump pulses are integrated with a charge error that
-* moves the lock point by up to 100 ps, so the tolerance is tightened here.
-option reltol=1e-4
+* moves the lock point by up to 100 ps, so the tolerance is tightened from 2 us, four loop
+* time constants before the window; the whole run at 1e-4 costs 2.6 times as much.
+stop when time > 2u
 tran 100p 3.5u 0 100p
+delete all
+option reltol=1e-4
+resume
 
 * phase error at every reference edge from start
 set lock_ref = "v(ref)"

@@ -255,3 +255,16 @@ a case needed one.
        3034 at trim 32.
      - Open: equal unit sources come with the calibration logic.
      - Open.
+   * - L10
+     - serious
+     - The first extraction of the drawn dll_core gave a slowest line of
+       19.3, 23.6 and 15.4 ns and a fastest of 3.48, 4.23 and 2.99 ns at tt,
+       slow_cold and fast_hot, against the budget's 15 and 3.6 ns: the line
+       nodes carry about 12 fF of wire that the schematic's tap estimates
+       left out.
+     - The cell was narrowed to 15.4 um, and dll_bias's floor mirror was
+       doubled and its pair tail widened from 12 to 13 um, in the schematic
+       and the layout script alike. The extraction now gives 7.8 to 10.5 ns
+       and 2.4 to 3.4 ns.
+     - ``core_range`` in signoff/dll_core.toml (rows ``core_fastest`` and
+       ``core_slowest``) and ``dll_range`` on the extraction, every corner.
