@@ -66,10 +66,14 @@ CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_passives_low fast_
 
 crossings: $(CROSSING_BENCHES:%=crossing-%)
 
+# every corner runs even when an earlier one fails, and the target fails after
 crossing-%: all
 	@mkdir -p $(BUILD)/crossings
+	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
+		log=$(BUILD)/crossings/$*.$$corner.log; \
 		signoff sim benches/crossings.toml $* --corner $$corner -j 1 --out $(BUILD)/crossings/$*.$$corner \
-			> $(BUILD)/crossings/$*.$$corner.log 2>&1; \
-		tail -n 3 $(BUILD)/crossings/$*.$$corner.log; \
-	done
+			> $$log 2>&1 || { status=1; echo "$* $$corner failed ($$log)"; }; \
+		tail -n 3 $$log; echo; \
+	done; \
+	exit $$status
