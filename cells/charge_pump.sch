@@ -628,94 +628,94 @@ C {lab_pin.sym} 860 1300 0 1 {name=l_MC8_B sig_type=std_logic lab=vdd}
 T {cascode of the diode, matches the source drain level} 880 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R1
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1260 1270 0 0 {name=l_R1_P sig_type=std_logic lab=ladder1}
 C {lab_pin.sym} 1260 1330 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 1300 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1300 1240 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 1300 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1300 0 0 {name=R2
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1680 1270 0 0 {name=l_R2_P sig_type=std_logic lab=ladder2}
 C {lab_pin.sym} 1680 1330 0 0 {name=l_R2_M sig_type=std_logic lab=ladder1}
 C {lab_pin.sym} 1660 1300 0 0 {name=l_R2_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1720 1240 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 1720 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=R3
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2100 1270 0 0 {name=l_R3_P sig_type=std_logic lab=ladder3}
 C {lab_pin.sym} 2100 1330 0 0 {name=l_R3_M sig_type=std_logic lab=ladder2}
 C {lab_pin.sym} 2080 1300 0 0 {name=l_R3_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 2140 1240 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 2140 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R4
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 1530 0 0 {name=l_R4_P sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 0 1590 0 0 {name=l_R4_M sig_type=std_logic lab=ladder3}
 C {lab_pin.sym} -20 1560 0 0 {name=l_R4_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 40 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 40 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1560 0 0 {name=R5
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 420 1530 0 0 {name=l_R5_P sig_type=std_logic lab=preset_mid}
 C {lab_pin.sym} 420 1590 0 0 {name=l_R5_M sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 400 1560 0 0 {name=l_R5_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 460 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 460 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1560 0 0 {name=R6
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 840 1530 0 0 {name=l_R6_P sig_type=std_logic lab=preset_p}
 C {lab_pin.sym} 840 1590 0 0 {name=l_R6_M sig_type=std_logic lab=preset_mid}
 C {lab_pin.sym} 820 1560 0 0 {name=l_R6_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 880 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 880 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=R7
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1260 1530 0 0 {name=l_R7_P sig_type=std_logic lab=ladder7}
 C {lab_pin.sym} 1260 1590 0 0 {name=l_R7_M sig_type=std_logic lab=preset_p}
 C {lab_pin.sym} 1240 1560 0 0 {name=l_R7_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1300 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 1300 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=R8
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1680 1530 0 0 {name=l_R8_P sig_type=std_logic lab=ladder8}
 C {lab_pin.sym} 1680 1590 0 0 {name=l_R8_M sig_type=std_logic lab=ladder7}
 C {lab_pin.sym} 1660 1560 0 0 {name=l_R8_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 1720 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 1720 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1560 0 0 {name=R9
 W=0.35
-L=55
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2100 1530 0 0 {name=l_R9_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 1590 0 0 {name=l_R9_M sig_type=std_logic lab=ladder8}
 C {lab_pin.sym} 2080 1560 0 0 {name=l_R9_B sig_type=std_logic lab=vss}
-T {equal units set the presets as fractions of vdd} 2140 1500 0 0 0.2 0.2 {}
+T {equal units set the presets as fractions of vdd, 17 kohm so the filter settles before start} 2140 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R10
 W=0.35
 L=55

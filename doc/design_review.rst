@@ -268,3 +268,22 @@ a case needed one.
        and 2.4 to 3.4 ns.
      - ``core_range`` in signoff/dll_core.toml (rows ``core_fastest`` and
        ``core_slowest``) and ``dll_range`` on the extraction, every corner.
+   * - L11
+     - serious
+     - dll_lock at slow_cold on the extracted line never locked (6002 ps).
+       The filter presets, set through about 100 kohm into 2 pF, had not
+       settled when start rose, so the line started near its slow end and
+       the PFD paired tapn7 with the following reference edge.
+     - The preset ladder units were shortened from 55 to 18 um (17 kohm),
+       so the presets settle well before start.
+     - ``dll_lock`` at every corner (note on the loop lock).
+   * - L12
+     - serious
+     - After a stopped reference at slow_cold the loop trails the slow
+       return of the pump's common mode: relock_phase_error is 59 ps at
+       slow_cold (extracted line), and dll_lock at slow_cold stands at
+       40 ps with the common mode still 50 mV below its reference.
+     - Open: the common-mode loop of charge_pump acts only during the pump
+       pulses. It is listed in ``signoff/pending``.
+     - ``relock`` and ``dll_lock`` at every corner; the crossings in the
+       note on the crossings.

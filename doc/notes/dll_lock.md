@@ -21,3 +21,16 @@ After these changes dll_lock at tt gives phase_error_ps = 24, with the loop lock
 With dll_core extracted, `signoff sim signoff/haytap.toml dll_lock --corner tt` took 1746 CPU-seconds at reltol=1e-4 over the whole 3.5 us and gave phase_error_ps = 20, lock in 1.33 us and a loop gain of 0.037 per reference cycle (the drawn line has a lower delay gain at its lock point than the schematic with estimated wires had). Three times the schematic's run, this did not fit the sign-off budget. A maximum step of 400 ps instead of 100 ps saved nothing, because the local truncation error sets the step around every tap edge.
 
 The run now locks at the default reltol and tightens it to 1e-4 from 2 us, by a stop at 2 us and a resume. At a loop gain of 0.037 the 1 us before the 3.0 to 3.5 us window is about four time constants, so the charge error of the first part has settled out. The same tt run then took 680 CPU-seconds and gave phase_error_ps = 4 (lock in 0.70 us). The 16 ps between the two figures is the spread of the lock point at reltol=1e-4 between runs with different step histories, and is the uncertainty of this row. ngspice prints "Too many iterations without convergence" as it stops at 2 us, and the resumed run goes on to 3.5 us.
+
+# Start from a preset that had not settled
+
+dll_lock at slow_cold on the extracted line never locked (phase_error_ps = 6002). The filter presets charge the two 2 pF filter capacitors through the preset ladder, about 100 kohm at each tap with 55 um units, and at start (one reference clock after reset release, 500 to 600 ns) vcp had reached only 0.70 V and vcn 0.31 V of their presets. The line therefore started near its slow end (about 9.7 ns), the PFD paired tapn7 with the next reference edge, and the loop drove the control to the slow rail (vcp 0.03 V, vcn 1.645 V).
+
+The ladder units are now 18 um (17 kohm each), which settles the presets within about a fifth of the time to start. With that change (`signoff sim signoff/haytap.toml dll_lock`, extracted dll_core, 22 Dec 2026) the loop locks at both extreme corners.
+
+| Corner | phase_error_ps | lock_time_us | loop_gain | DLL power (uW) |
+|---|---|---|---|---|
+| slow_cold | 40 | 2.87 | 0.032 | 537 |
+| fast_hot | 8 | 0.28 | 0.229 | 769 |
+
+At slow_cold the error stands at 120 ps while the run is at the default reltol and at 39 to 40 ps over the whole window after it tightens, with the common mode of vcp and vcn at 0.90 V against the pump's 0.95 V reference and still rising by about 1 mV in 0.4 us. The row is met with no margin at that corner. The common-mode loop of charge_pump acts only during the pump pulses, and the same slow return of the common mode is behind the relock miss at slow_cold and at the slow crossings (note on the crossings).
