@@ -30,9 +30,8 @@ lappend loads ".save [join [lmap tap $taps {format v(%s) $tap}]]"
 
 set spacings {}
 
-# the sixteen intervals in the last window of the held run
+# the sixteen intervals launched by the ref rise of the last two windows at the locked control
 proc spacing {channel duty control offset reference} {
-    lock::extend $channel
     set names edge_ref
     set times [list $reference]
     set text ""

@@ -1,50 +1,5 @@
 source [file join $::root benches lib lock.tcl]
 
-test lock-secant-line "zero of a straight line of charge" -body {
-    format %.4f [lock::secant 0.0 -2e-14 0.3 4e-14]
-} -result 0.1000
-
-test lock-secant-order "the same zero with the points swapped" -body {
-    format %.4f [lock::secant 0.3 4e-14 0.0 -2e-14]
-} -result 0.1000
-
-test lock-secant-flat "equal charges give no slope" -body {
-    lock::secant 0.1 1e-16 0.2 1e-16
-} -returnCodes error -match glob -result {equal charges*}
-
-test lock-secant-garbled "a garbled charge is an error" -body {
-    lock::secant 0.1 1e-16 0.2 nan
-} -returnCodes error -match glob -result {secant point is not a number*}
-
-test lock-falsi-line "regula falsi on a straight lateness" -body {
-    format %.4f [lock::falsi -0.6 300e-12 0.6 -100e-12]
-} -result 0.3000
-
-test lock-falsi-swapped "a bracket with the signs swapped is an error" -body {
-    lock::falsi -0.6 -100e-12 0.6 300e-12
-} -returnCodes error -match glob -result {control range does not bracket lock*}
-
-test lock-falsi-missing "a missing lateness is an error" -body {
-    lock::falsi -0.6 {} 0.6 -1e-10
-} -returnCodes error -match glob -result {bracket point is not a number*}
-
-test lock-first-late "a late edge steps the control up by its own lateness" -body {
-    format %.4f [lock::first_step -0.2 100e-12 -1e-9 30e-12]
-} -result -0.1000
-
-test lock-first-early "an early edge steps the control down" -body {
-    format %.4f [lock::first_step -0.2 -100e-12 -1e-9 30e-12]
-} -result -0.3000
-
-test lock-first-separation "a small offset still steps by the separation, towards lock" -body {
-    list [format %.4f [lock::first_step 0.0 5e-12 -1e-9 30e-12]] \
-        [format %.4f [lock::first_step 0.0 -5e-12 -1e-9 30e-12]]
-} -result {0.0300 -0.0300}
-
-test lock-first-flat "no lateness slope is an error" -body {
-    lock::first_step 0.0 5e-12 0 30e-12
-} -returnCodes error -result {no lateness slope}
-
 test lock-worst-order "the larger magnitude wins in either order, with its sign" -body {
     list [lock::worst_offset {-12e-12 8e-12}] [lock::worst_offset {8e-12 -12e-12}]
 } -result {{1.2e-11 -12e-12} {1.2e-11 -12e-12}}
@@ -79,3 +34,271 @@ test lock-deck-loads "the caller's loads and the held pair are in the deck" -set
     array unset ::env SIGNOFF_*
     array set ::env [array get saved SIGNOFF_*]
 } -result {1 1 1 1}
+
+test lock-start-corner "a known corner starts near its lock, any other from the middle" -body {
+    list [lock::start_control tt] [lock::start_control fast_hot] [lock::start_control nokit_corner]
+} -result {-0.07 -0.13 0.0}
+
+test lock-ratio-geometric "a halving sequence settles by one half" -body {
+    format %.3f [lock::ratio -300e-12 -150e-12 -75e-12]
+} -result 0.500
+
+test lock-ratio-falling "a rising sequence gives the same ratio as a falling one" -body {
+    list [format %.3f [lock::ratio 10e-12 50e-12 70e-12]] [format %.3f [lock::ratio 70e-12 30e-12 10e-12]]
+} -result {0.500 0.500}
+
+test lock-ratio-growing "a growing deviation is an error" -body {
+    lock::ratio 0 10e-12 30e-12
+} -returnCodes error -match glob -result {power-up does not settle as one pole*}
+
+test lock-ratio-ringing "a deviation that changes sign is an error" -body {
+    lock::ratio 0 10e-12 5e-12
+} -returnCodes error -match glob -result {power-up does not settle as one pole*}
+
+test lock-ratio-flat "no settling at all is an error" -body {
+    lock::ratio 5e-12 5e-12 5e-12
+} -returnCodes error -match glob -result {no settling seen*}
+
+test lock-ratio-garbled "a garbled window is an error" -body {
+    lock::ratio 1e-12 {} 3e-12
+} -returnCodes error -match glob -result {settling value is not a number*}
+
+test lock-settled-known "two windows of a half-settled step give the final value" -body {
+    list [format %.2f [lock::settled 110 60 0.5]] [format %.2f [lock::settled -90 -40 0.5]]
+} -result {10.00 10.00}
+
+test lock-settled-garbled "a garbled window is an error" -body {
+    lock::settled 110 nan 0.5
+} -returnCodes error -match glob -result {settling value is not a number*}
+
+test lock-slope-known "secant slope in either order" -body {
+    list [format %.3g [lock::secant_slope -0.07 -5e-12 -0.06 -135e-12]] \
+        [format %.3g [lock::secant_slope -0.06 -135e-12 -0.07 -5e-12]]
+} -result {-1.3e-08 -1.3e-08}
+
+test lock-slope-one-point "two points at one control are an error" -body {
+    lock::secant_slope 0.1 1e-12 0.1 2e-12
+} -returnCodes error -match glob -result {secant points at one control*}
+
+test lock-target-late "a late tapn7 with positive charge has its zero charge earlier" -body {
+    format %.1f [expr {[lock::target -5e-12 72e-18] * 1e12}]
+} -result -13.0
+
+test lock-target-early "an early tapn7 with negative charge takes the early gain" -body {
+    format %.1f [expr {[lock::target -33e-12 -80e-18] * 1e12}]
+} -result -13.0
+
+test lock-target-far "far from lock the target is ref" -body {
+    list [lock::target 60e-12 5e-16] [lock::target -60e-12 -5e-16]
+} -result {0.0 0.0}
+
+test lock-target-garbled "a garbled charge is an error" -body {
+    lock::target -5e-12 {}
+} -returnCodes error -match glob -result {window value is not a number*}
+
+test lock-move-late "a late settled edge steps the control up" -body {
+    lassign [lock::next_move 20e-12 -13e-12 -13e-9] move change
+    list [format %.5f $move] [format %.1f [expr {$change * 1e12}]]
+} -result {0.00254 -33.0}
+
+test lock-move-early "an early settled edge steps the control down" -body {
+    lassign [lock::next_move -40e-12 -13e-12 -13e-9] move change
+    list [format %.5f $move] [format %.1f [expr {$change * 1e12}]]
+} -result {-0.00208 27.0}
+
+test lock-move-largest "a step is held to the largest move" -body {
+    lindex [lock::next_move 5e-9 0 -13e-9] 0
+} -result 0.15
+
+test lock-move-rising "a lateness that rises with the control is an error" -body {
+    lock::next_move 5e-12 0 13e-9
+} -returnCodes error -match glob -result {lateness slope * does not fall with the control}
+
+test lock-move-garbled "a garbled target is an error" -body {
+    lock::next_move 5e-12 x -13e-9
+} -returnCodes error -match glob -result {step input is not a number*}
+
+# a held loop of one pole: settled lateness straight in the control, a charge that grows
+# less than half as fast with tapn7 early as with it late, a deviation that shrinks by the
+# ratio each window, and a step that lands partly in its own window
+namespace eval model {
+    variable ratio 0.46
+    variable phase 0.85
+    variable lock_control -0.0612
+    variable lock_lateness -11e-12
+    variable lateness_slope -14e-9
+    variable charge_gain 8e-6
+    variable early_gain 3e-6
+    variable lateness_floor 0
+    variable windows 0
+    variable last_control {}
+    variable deviation 0
+}
+
+proc model::lateness {control} {
+    variable lock_control
+    variable lock_lateness
+    variable lateness_slope
+    expr {$lock_lateness + $lateness_slope * ($control - $lock_control)}
+}
+
+proc model::charge {lateness} {
+    variable lock_lateness
+    variable charge_gain
+    variable early_gain
+    variable lateness_floor
+    set gain [expr {$lateness < $lock_lateness ? $early_gain : $charge_gain}]
+    expr {$gain * ($lateness - $lock_lateness) + $lateness_floor}
+}
+
+proc model::window {channel control} {
+    variable ratio
+    variable phase
+    variable windows
+    variable last_control
+    variable deviation
+    if {$last_control eq ""} {set last_control $control}
+    set deviation [expr {$ratio * $deviation + $phase * ([lateness $last_control] - [lateness $control])}]
+    set last_control $control
+    incr windows
+    set lateness [expr {[lateness $control] + $deviation}]
+    return [list $lateness [charge $lateness] [expr {$windows * 10e-9 + 5e-9}]]
+}
+
+# the state after three power-up windows that leave the given deviation
+proc model::state {control deviation} {
+    variable ratio
+    set ::model::windows 3
+    set ::model::last_control $control
+    set ::model::deviation $deviation
+    set settled [lateness $control]
+    set before [expr {$settled + $deviation / $ratio}]
+    set after [expr {$settled + $deviation}]
+    return [dict create count 3 reference 3.5e-8 first_reference 2.5e-8 previous {} ratio $ratio \
+        estimate [list $control [lock::settled $before $after $ratio] [lock::target $after [charge $after]]] \
+        exact 1 last [list $after [charge $after]] lateness_slope -13e-9]
+}
+
+test lock-settle-model "the search finds the zero of a one-pole loop from 10 mV away" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set state [lock::settle {} [model::state -0.0512 -40e-12]]
+    lassign [dict get $state estimate] control settled offset
+    list [expr {abs($control - $model::lock_control) < 0.2e-3}] \
+        [format %.0f [expr {$offset * 1e12}]] [expr {[dict get $state count] <= $lock::most_windows}] \
+        [expr {abs([dict get $state first_reference] - [dict get $state reference] + 10e-9) < 1e-15}]
+} -cleanup {
+    set lock::runner $runner_saved
+} -result {1 -11 1 1}
+
+test lock-settle-slow-side "the same zero from the slow side" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set state [lock::settle {} [model::state -0.0712 30e-12]]
+    lassign [dict get $state estimate] control
+    expr {abs($control - $model::lock_control) < 0.2e-3}
+} -cleanup {
+    set lock::runner $runner_saved
+} -result 1
+
+test lock-settle-no-zero "a pump that always charges ends the search with an error" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+    set model::lateness_floor 5e-15
+} -body {
+    lock::settle {} [model::state -0.0612 0]
+} -cleanup {
+    set lock::runner $runner_saved
+    set model::lateness_floor 0
+} -returnCodes error -match glob -result {no lock in 12 windows*}
+
+proc fake_simulator {args} {
+    set script [file join $::root tests cases lock_simulator.tcl]
+    set channel [open "|[list [info nameofexecutable] $script {*}$args] 2>@1" r+]
+    fconfigure $channel -buffering line
+    return $channel
+}
+
+test lock-window-read "a window reads lateness, mean charge and the ref rise" -setup {
+    set channel [fake_simulator charge_p=2e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1e-08]
+    set lock::running 1
+    set lock::clock_time 6e-9
+} -body {
+    lassign [lock::window $channel -0.07] lateness charge reference
+    list [format %.1f [expr {$lateness * 1e12}]] [format %.3g $charge] $reference [format %.3g $lock::clock_time]
+} -cleanup {
+    lock::stop $channel
+    set lock::running 0
+} -result {-200.0 1.5e-16 1.12e-08 1.6e-08}
+
+test lock-window-failed-measure "a measure with no value is an error" -setup {
+    set channel [fake_simulator charge_p=2e-16 charge_n=1e-16 edge_ref=1.12e-08]
+    set lock::running 1
+    set lock::clock_time 6e-9
+} -body {
+    lock::window $channel -0.07
+} -cleanup {
+    lock::stop $channel
+    set lock::running 0
+} -returnCodes error -result {no value for edge_fb}
+
+test lock-window-garbled "a garbled charge is an error" -setup {
+    set channel [fake_simulator charge_p=nan charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1e-08]
+    set lock::running 1
+    set lock::clock_time 6e-9
+} -body {
+    lock::window $channel -0.07
+} -cleanup {
+    lock::stop $channel
+    set lock::running 0
+} -returnCodes error -match glob -result {charge_p is not a number*}
+
+test lock-window-not-begun "a window before the held run has begun is an error" -body {
+    lock::window {} -0.07
+} -returnCodes error -result {the held run has not begun}
+
+test lock-clock-level "a numeric level for alter" -body {
+    lock::clock_wave 0.502 1.71
+} -result {0 1.71 1n 100p 100p 4.92n 10n}
+
+test lock-duty-read-back "an altered pulse that reads back is accepted" -setup {
+    set channel [fake_simulator "print=0 1.8 1e-09 1e-10 1e-10 4.88e-09 1e-08"]
+} -body {
+    lock::set_duty $channel 0.498 1.8
+} -cleanup {
+    lock::stop $channel
+} -result {}
+
+test lock-duty-ignored "a pulse left at its old high time is an error" -setup {
+    set channel [fake_simulator "print=0 1.8 1e-09 1e-10 1e-10 4.9e-09 1e-08"]
+} -body {
+    lock::set_duty $channel 0.498 1.8
+} -cleanup {
+    lock::stop $channel
+} -returnCodes error -match glob -result {ref_clk pulse not altered*}
+
+test lock-duty-level "a pulse at another level is an error" -setup {
+    set channel [fake_simulator "print=0 1.71 1e-09 1e-10 1e-10 4.88e-09 1e-08"]
+} -body {
+    lock::set_duty $channel 0.498 1.8
+} -cleanup {
+    lock::stop $channel
+} -returnCodes error -match glob -result {ref_clk pulse not altered*}
+
+test lock-duty-unread "no pulse read back is an error" -setup {
+    set channel [fake_simulator]
+} -body {
+    lock::set_duty $channel 0.498 1.8
+} -cleanup {
+    lock::stop $channel
+} -returnCodes error -match glob -result {no ref_clk pulse read back*}
+
+test lock-duty-garbled "a garbled pulse is an error" -setup {
+    set channel [fake_simulator "print=0 1.8 1e-09 1e-10 x 4.88e-09 1e-08"]
+} -body {
+    lock::set_duty $channel 0.498 1.8
+} -cleanup {
+    lock::stop $channel
+} -returnCodes error -match glob -result {ref_clk pulse value is not a number*}

@@ -3,17 +3,34 @@ source [file join [file dirname [file normalize [info script]]] phase.tcl]
 namespace eval lock {
     variable period 10e-9
     variable common_fraction [expr {5.0 / 9}]
-    variable bracket 0.6
-    variable coarse_steps 6
-    variable fine_steps 6
 
-    # settling in periods from power-up, after a duty change and after a control step;
-    # the line's bias nodes settle with about 16 ns and more slowly from power-up
-    # The held run steps at 20 ps at most: at 50 ps the charge of a period scattered by
-    # about 0.15 fC (13 ps of tapn7) from one period to the next.
-    variable first_periods 8
-    variable duty_periods 5
-    variable step_periods 3
+    # held run settings
+    # The step is held at 20 ps: at 50 ps the charge of a period scattered by about 0.15 fC
+    # (13 ps of tapn7) from one period to the next.
+    variable step 20e-12
+    variable tolerance 1e-3
+
+    # The charge of a window is taken from 2 ns past its start, after the filter capacitors
+    # have taken the charge of a control step (about 1 fC per mV through the sense sources).
+    variable skip 2e-9
+
+    # start controls near the nominal lock of each corner; others start from the middle
+    variable starts {tt -0.07 slow_cold 0.0 fast_hot -0.13}
+    variable range 0.6
+    variable largest_move 0.15
+
+    # tapn7 lateness per volt, a first guess that secants replace
+    variable lateness_slope -13e-9
+
+    # pump charge per second of tapn7 lateness near lock, late and early, from the tt windows
+    variable late_gain 9e-6
+    variable early_gain 4e-6
+    variable far 40e-12
+
+    # Windows from power-up, and the most windows one duty may take. The first power-up
+    # window settles faster than the rest, so the ratio is taken from the three after it.
+    variable first_windows 4
+    variable most_windows 12
 
     # a control step worth less than this much tapn7 movement ends the search
     variable resolution 2e-12
@@ -21,6 +38,9 @@ namespace eval lock {
     # end of the held run so far, and whether it has started
     variable clock_time 0
     variable running 0
+
+    # the command that runs one window; the tests put a model of the loop in its place
+    variable runner lock::window
 }
 
 proc lock::number {value what} {
@@ -31,31 +51,83 @@ proc lock::number {value what} {
 }
 
 # ref_clk pulse with the given duty, first rise at 1 ns
-proc lock::clock_wave {duty} {
+proc lock::clock_wave {duty {level {{vdd}}}} {
     variable period
     number $duty duty
     if {$duty <= 0 || $duty >= 1} {error "duty out of range: $duty"}
     set high [expr {$duty * $period * 1e9 - 0.1}]
-    return [format {0 {vdd} 1n 100p 100p %.4gn %.4gn} $high [expr {$period * 1e9}]]
+    return [format {0 %s 1n 100p 100p %.4gn %.4gn} $level $high [expr {$period * 1e9}]]
 }
 
-# charge from two control points to the control of zero charge, on their straight line
-proc lock::secant {control_a charge_a control_b charge_b} {
-    foreach value [list $control_a $charge_a $control_b $charge_b] {number $value "secant point"}
-    if {$charge_a == $charge_b} {
-        error "equal charges $charge_a at $control_a and $control_b V: no slope"
+# The duty of ref_clk in the running deck, read back: alter ignores a vector that holds a
+# parameter expression such as {vdd} without a word, so the level goes in as a number.
+proc lock::set_duty {channel duty level} {
+    variable period
+    number $level level
+    ask $channel "alter @vclock\[pulse\] = \[ [clock_wave $duty $level] \]"
+    set text [ask $channel "print @vclock\[pulse\]"]
+    if {![regexp {=\s*\(([^)]*)\)} $text -> values] || [llength $values] != 7} {
+        error "no ref_clk pulse read back: [string trim $text]"
     }
-    return [expr {$control_b - $charge_b * ($control_b - $control_a) / ($charge_b - $charge_a)}]
+    foreach value $values {number $value "ref_clk pulse value"}
+    set high [expr {[format %.4g [expr {$duty * $period * 1e9 - 0.1}]] * 1e-9}]
+    if {abs([lindex $values 5] - $high) > 1e-13 || abs([lindex $values 1] - $level) > 1e-6} {
+        error "ref_clk pulse not altered: $values"
+    }
 }
 
-# zero of the tapn7 lateness by regula falsi on a bracket; late_a > 0 > late_b
-proc lock::falsi {low late_low high late_high} {
-    foreach value [list $low $late_low $high $late_high] {number $value "bracket point"}
-    if {$late_low <= 0 || $late_high >= 0} {
-        error [format "control range does not bracket lock: %.0f ps at %.3f V, %.0f ps at %.3f V" \
-            [expr {$late_low * 1e12}] $low [expr {$late_high * 1e12}] $high]
+proc lock::start_control {corner} {
+    variable starts
+    if {[dict exists $starts $corner]} {return [dict get $starts $corner]}
+    return 0.0
+}
+
+# Settling ratio of one period from three windows at one control. The held line settles
+# as one pole, about 0.46 a period at tt.
+proc lock::ratio {first second third} {
+    foreach value [list $first $second $third] {number $value "settling value"}
+    if {$second == $first} {error "no settling seen: $first, $second, $third"}
+    set ratio [expr {double($third - $second) / ($second - $first)}]
+    if {$ratio <= 0 || $ratio >= 0.9} {
+        error [format "power-up does not settle as one pole: %.4g, %.4g, %.4g" $first $second $third]
     }
-    return [expr {$low - $late_low * ($high - $low) / ($late_high - $late_low)}]
+    return $ratio
+}
+
+# settled value from two windows at one control
+proc lock::settled {before after ratio} {
+    foreach value [list $before $after $ratio] {number $value "settling value"}
+    return [expr {($after - $ratio * $before) / (1.0 - $ratio)}]
+}
+
+proc lock::secant_slope {control_a value_a control_b value_b} {
+    foreach value [list $control_a $value_a $control_b $value_b] {number $value "secant point"}
+    if {$control_a == $control_b} {error "secant points at one control $control_a V"}
+    return [expr {double($value_b - $value_a) / ($control_b - $control_a)}]
+}
+
+# Lateness of zero pump charge, from one window's lateness and charge. The pump's charge
+# per ps of lateness is about twice as large with tapn7 late as with it early, and larger
+# again beyond some 40 ps early, so far from lock the target is ref itself.
+proc lock::target {lateness charge} {
+    variable far
+    variable late_gain
+    variable early_gain
+    foreach value [list $lateness $charge] {number $value "window value"}
+    if {abs($lateness) > $far} {return 0.0}
+    set gain [expr {$charge > 0 ? $late_gain : $early_gain}]
+    return [expr {$lateness - $charge / $gain}]
+}
+
+# control step from a settled lateness to a target, held to the largest move:
+# {move lateness_change}
+proc lock::next_move {settled target lateness_slope} {
+    variable largest_move
+    foreach value [list $settled $target $lateness_slope] {number $value "step input"}
+    if {$lateness_slope >= 0} {error "lateness slope $lateness_slope s/V does not fall with the control"}
+    set move [expr {($target - $settled) / $lateness_slope}]
+    set move [expr {max(-$largest_move, min($largest_move, $move))}]
+    return [list $move [expr {$move * $lateness_slope}]]
 }
 
 # lock offset and control pair of the worse duty: {magnitude signed}
@@ -89,9 +161,10 @@ proc lock::deck {title extra} {
     # The difference is held by a source and the common mode is tied to the level of the
     # pump's own reference, so the CMFB sees no error; the pump's differential charge is
     # the mean of the two sense currents and its common-mode charge goes to rcommon.
+    # The control settles in 0.1 ns, so a step is over well inside the skipped part of a window.
     lappend lines \
         "vcontrol control_source 0 dc 0" \
-        "rcontrol control_source control 1k" \
+        "rcontrol control_source control 100" \
         "ccontrol control 0 1p" \
         "ehold_p vcp mid_p control 0 0.5" \
         "vsense_p mid_p mid 0" \
@@ -153,133 +226,117 @@ proc lock::ask {channel command} {
 }
 
 proc lock::apply {channel control} {
-    puts [format "lock: control %.5f V" $control]
     ask $channel "alter vcontrol dc = [number $control control]"
 }
 
-# from power-up: first tapn7 rise, launched by the first falling edge, against the second ref rise
-proc lock::late_by {channel control} {
-    apply $channel $control
-    ask $channel "tran 50p 22n"
-    set text [ask $channel "meas tran arrive when v(tapn7)=\$&half rise=1"]
-    append text [ask $channel "meas tran target when v(ref)=\$&half rise=2"]
-    lassign [phase::figures $text {arrive target}] arrive target
-    return [expr {$arrive - $target}]
-}
-
-# control where the first edge from power-up is on time, and the lateness per volt there
-proc lock::coarse {channel} {
-    variable bracket
-    variable coarse_steps
-    set low [expr {-$bracket}]
-    set high $bracket
-    set late_low [late_by $channel $low]
-    set late_high [late_by $channel $high]
-    set side 0
-    for {set step 0} {$step < $coarse_steps} {incr step} {
-        set middle [falsi $low $late_low $high $late_high]
-        set late [late_by $channel $middle]
-        if {abs($late) < 50e-12} break
-
-        # Illinois step: halve the end that stayed, so the bracket closes from both sides
-        if {$late > 0} {
-            set low $middle
-            set late_low $late
-            if {$side == 1} {set late_high [expr {$late_high / 2}]}
-            set side 1
-        } else {
-            set high $middle
-            set late_high $late
-            if {$side == -1} {set late_low [expr {$late_low / 2}]}
-            set side -1
-        }
-    }
-    set slope [expr {($late_high - $late_low) / ($high - $low)}]
-    return [list $middle $slope]
-}
-
-# Run on by whole periods to the next boundary (6 ns after a ref rise, between pulses)
-# and read the pump's charge and tapn7's lateness over the last period. Only that period
-# runs at the tight tolerance, which the charge needs.
-proc lock::hold {channel periods} {
-    variable period
+# the held run from power-up to the first window's start, 6 ns after a ref_clk rise
+proc lock::begin {channel} {
+    variable step
+    variable tolerance
     variable clock_time
     variable running
-    set settled [format %.6g [expr {$clock_time + ($periods - 1) * $period}]]
-    set clock_time [expr {$clock_time + $periods * $period}]
+    set clock_time 6e-9
+    ask $channel "option reltol=$tolerance"
+    ask $channel "stop when time = $clock_time"
+
+    # the run ends at 1 us, past any search, so that a missed stop cannot run on for hours
+    ask $channel "tran $step 1u 0 $step"
+    set running 1
+}
+
+# Run on by one period, between two pump pulses, and read tapn7's lateness, the pump's
+# charge and the ref rise in it. Returns {lateness charge reference}.
+proc lock::window {channel control} {
+    variable period
+    variable skip
+    variable clock_time
+    variable running
+    if {!$running} {error "the held run has not begun"}
+    set start [format %.6g $clock_time]
+    set clock_time [expr {$clock_time + $period}]
     set end [format %.6g $clock_time]
-    ask $channel "option reltol=1e-3"
-    ask $channel "stop when time = $settled"
-    if {$running} {
-        ask $channel "resume"
-    } else {
-        ask $channel "tran 20p 10u 0 20p"
-        set running 1
-    }
-    ask $channel "option reltol=1e-4"
+    apply $channel $control
     ask $channel "stop when time = $end"
     ask $channel "resume"
-    ask $channel "let pump_current = (i(vsense_p) + i(vsense_n)) / 2"
-    set text [ask $channel "meas tran charge integ pump_current from=$settled to=$end"]
-    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$settled"]
-    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$settled"]
-    lassign [phase::figures $text {charge edge_ref edge_fb}] charge reference feedback
-    puts [format "lock: %s s, %.4g C, tapn7 %.1f ps" $end $charge [expr {($feedback - $reference) * 1e12}]]
-    return [list $charge [expr {$feedback - $reference}] $reference]
+    set from [format %.6g [expr {$start + $skip}]]
+    set text [ask $channel "meas tran charge_p integ i(vsense_p) from=$from to=$end"]
+    append text [ask $channel "meas tran charge_n integ i(vsense_n) from=$from to=$end"]
+    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$start"]
+    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$start"]
+    lassign [phase::figures $text {charge_p charge_n edge_ref edge_fb}] positive negative reference feedback
+    set charge [expr {($positive + $negative) / 2}]
+    set lateness [expr {$feedback - $reference}]
+    puts [format "lock: %s s, control %.5f V, %.4g C, tapn7 %.1f ps" $end $control $charge [expr {$lateness * 1e12}]]
+    return [list $lateness $charge $reference]
 }
 
-# one more period of the held run, for edges that fall after the last window
-proc lock::extend {channel} {
-    variable period
-    variable clock_time
-    set clock_time [expr {$clock_time + $period}]
-    ask $channel "stop when time = [format %.6g $clock_time]"
-    ask $channel "resume"
+# one window of the held run at a control, the ref rises of the last two kept in the state
+proc lock::run_window {channel stateName control} {
+    variable runner
+    upvar 1 $stateName state
+    lassign [{*}$runner $channel $control] lateness charge reference
+    dict set state first_reference [dict get $state reference]
+    dict set state reference $reference
+    dict incr state count
+    return [list $lateness $charge]
 }
 
-# first step of the held search: tapn7 onto ref, by at least a separation worth of time,
-# so that the two points give the charge per volt
-proc lock::first_step {control offset slope separation} {
-    foreach value [list $control $offset $slope $separation] {number $value "step input"}
-    if {$slope == 0} {error "no lateness slope"}
-    set step [expr {-$offset / $slope}]
-    if {abs($step * $slope) < $separation} {
-        set direction [expr {$offset * $slope > 0 ? -1 : 1}]
-        set step [expr {$direction * $separation / abs($slope)}]
-    }
-    return [expr {$control + $step}]
+# Secant lateness slope between the last two settled estimates. A settled estimate can be
+# some ps out while the line is still moving, so only a step of at least 20 ps gives a slope,
+# and the slope is held within a factor of two of the first guess.
+proc lock::update_slope {stateName} {
+    variable lateness_slope
+    upvar 1 $stateName state
+    if {![llength [dict get $state previous]]} return
+    lassign [dict get $state previous] control_a lateness_a
+    lassign [dict get $state estimate] control_b lateness_b
+    if {abs($lateness_b - $lateness_a) < 20e-12} return
+    set slope [secant_slope $control_a $lateness_a $control_b $lateness_b]
+    set slope [expr {max(2 * $lateness_slope, min(0.5 * $lateness_slope, $slope))}]
+    dict set state lateness_slope $slope
 }
 
-# Newton steps on the held run with the charge per volt of the first two points, until
-# a step would move tapn7 by less than the resolution.
-# Returns {control offset ref_edge slope charge_slope}.
-proc lock::fine {channel control slope periods {charge_slope {}}} {
-    variable fine_steps
-    variable step_periods
+# One duty of the search, stepping from the settled estimate at the present control until a
+# step would move tapn7 by less than the resolution. Each new control is held for two
+# windows, and an estimate not yet taken from two windows at its control gets one more.
+proc lock::settle {channel state} {
+    variable far
     variable resolution
-    apply $channel $control
-    lassign [hold $channel $periods] charge offset reference
-    if {$charge_slope eq ""} {
-        set next [first_step $control $offset $slope 30e-12]
-        apply $channel $next
-        lassign [hold $channel $step_periods] next_charge next_offset reference
-        if {$next_charge == $charge} {error "the pump charge does not move with the control"}
-        set charge_slope [expr {($next_charge - $charge) / ($next - $control)}]
-        set slope [expr {($next_offset - $offset) / ($next - $control)}]
-        set control $next
-        set charge $next_charge
-        set offset $next_offset
-    }
-    for {set step 0} {$step < $fine_steps} {incr step} {
-        set move [expr {-$charge / $charge_slope}]
-        if {abs($move * $slope) < $resolution} {
-            return [list $control $offset $reference $slope $charge_slope]
+    variable range
+    variable most_windows
+    while {1} {
+        lassign [dict get $state estimate] control settled target
+        lassign [next_move $settled $target [dict get $state lateness_slope]] move change
+
+        # The search ends only on a settled window near lock: a target of ref alone says
+        # nothing of the charge, and the charge lags the lateness while the line moves.
+        set last [lindex [dict get $state last] 0]
+        set still [expr {abs($last - $settled) < $resolution && abs($last) <= $far}]
+        if {abs($change) < $resolution && [dict get $state exact] && $still} {
+            return $state
         }
-        set control [expr {$control + $move}]
-        apply $channel $control
-        lassign [hold $channel $step_periods] charge offset reference
+        set needed [expr {abs($change) < $resolution ? 1 : 2}]
+        if {[dict get $state count] + $needed > $most_windows} {
+            error [format "no lock in %d windows: tapn7 settles at %.1f ps, zero charge at %.1f ps, %.5f V" \
+                $most_windows [expr {$settled * 1e12}] [expr {$target * 1e12}] $control]
+        }
+        if {$needed == 1} {
+            set before [dict get $state last]
+        } else {
+            dict set state previous [dict get $state estimate]
+            set control [expr {$control + $move}]
+            if {abs($control) > $range} {
+                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            }
+            set before [run_window $channel state $control]
+        }
+        set after [run_window $channel state $control]
+        dict set state last $after
+        dict set state estimate [list $control \
+            [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]] [target {*}$after]]
+        dict set state exact 1
+        update_slope state
     }
-    error [format "no zero of the pump charge after %d steps: %.3g C at %.5f V" $fine_steps $charge $control]
 }
 
 proc lock::pair {channel} {
@@ -290,30 +347,61 @@ proc lock::pair {channel} {
     return [phase::figures $text {pair_p pair_n}]
 }
 
-# The search as the loop takes it: the first duty's coarse search from power-up, then
-# the held run. Returns one {vcp vcn offset_s} per duty, the offset being tapn7's rise
-# against ref's at the control of zero net pump charge.
-proc lock::search {channel duties {each {}}} {
-    variable first_periods
-    variable duty_periods
-    variable clock_time
-    variable running
+# The search as the loop takes it, from power-up at the corner's start control, then each
+# duty in turn from where the last one ended. Returns one {vcp vcn offset_s} per duty,
+# the offset being tapn7's settled rise against ref's at the control of zero net pump
+# charge. Each duty hands its last two windows to the caller, the later of the two
+# holding the edges launched by the first one's ref rise.
+proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
+    variable first_windows
+    variable lateness_slope
+    global env
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    if {![info exists env(SIGNOFF_VDD)]} {error "SIGNOFF_VDD is not set"}
+    set level $env(SIGNOFF_VDD)
     set results {}
-    ask $channel "alter @vclock\[pulse\] = \[ [clock_wave [lindex $duties 0]] \]"
-    lassign [coarse $channel] control slope
-    set clock_time 6e-9
-    set running 0
-    set periods $first_periods
-    set charge_slope {}
+    set state {}
     foreach duty $duties {
-        ask $channel "alter @vclock\[pulse\] = \[ [clock_wave $duty] \]"
-        lassign [fine $channel $control $slope $periods $charge_slope] control offset reference slope charge_slope
-        lassign [pair $channel] vcp vcn
-        if {$each ne ""} {
-            {*}$each $channel $duty $control $offset $reference
+        set_duty $channel $duty $level
+        if {![dict size $state]} {
+            set control [start_control $corner]
+            set state [dict create count 0 reference {} first_reference {} previous {} \
+                lateness_slope $lateness_slope]
+            apply $channel $control
+            begin $channel
+            set windows {}
+            for {set k 0} {$k < $first_windows} {incr k} {
+                lappend windows [run_window $channel state $control]
+            }
+            set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
+            set last [lindex $windows end]
+            dict set state ratio $ratio
+            dict set state estimate [list $control \
+                [settled [lindex $windows end-1 0] [lindex $last 0] $ratio] [target {*}$last]]
+            dict set state exact 1
+            dict set state last $last
+        } else {
+            # The new duty moves the edges at once, and what remains of the last settling decays
+            # as before. The pump sees no duty, so the last zero-charge lateness is the target.
+            lassign [dict get $state estimate] control settled_before target
+            set lateness_before [lindex [dict get $state last] 0]
+            dict set state count 0
+            dict set state previous {}
+            set after [run_window $channel state $control]
+            dict set state last $after
+            dict set state estimate [list $control \
+                [expr {[lindex $after 0] - [dict get $state ratio] * ($lateness_before - $settled_before)}] \
+                $target]
+            dict set state exact 0
         }
-        lappend results [list $vcp $vcn $offset]
-        set periods $duty_periods
+        set state [settle $channel $state]
+        lassign [dict get $state estimate] control settled offset
+        puts [format "lock: duty %.1f %%, %d windows, control %.5f V, settled %.1f ps, offset %.1f ps" \
+            [expr {$duty * 100}] [dict get $state count] $control [expr {$settled * 1e12}] [expr {$offset * 1e12}]]
+        if {$each ne ""} {
+            {*}$each $channel $duty $control $offset [dict get $state first_reference]
+        }
+        lappend results [list {*}[{*}$pair_of $channel] $offset]
     }
     return $results
 }
