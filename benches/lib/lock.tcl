@@ -30,10 +30,13 @@ namespace eval lock {
     # Windows from power-up, and the most windows one duty may take. The first power-up
     # window settles faster than the rest, so the ratio is taken from the three after it.
     variable first_windows 4
-    variable most_windows 12
+    variable most_windows 16
 
-    # a control step worth less than this much tapn7 movement ends the search
+    # A control step worth less than this much tapn7 movement ends the search, once the last
+    # window is this close to its settled value. The charge lags a moving line by about a
+    # window, which puts some 2 ps on the zero-charge lateness when the line moves by 5 ps.
     variable resolution 2e-12
+    variable still 5e-12
 
     # end of the held run so far, and whether it has started
     variable clock_time 0
@@ -301,6 +304,7 @@ proc lock::update_slope {stateName} {
 # windows, and an estimate not yet taken from two windows at its control gets one more.
 proc lock::settle {channel state} {
     variable far
+    variable still
     variable resolution
     variable range
     variable most_windows
@@ -311,8 +315,8 @@ proc lock::settle {channel state} {
         # The search ends only on a settled window near lock: a target of ref alone says
         # nothing of the charge, and the charge lags the lateness while the line moves.
         set last [lindex [dict get $state last] 0]
-        set still [expr {abs($last - $settled) < $resolution && abs($last) <= $far}]
-        if {abs($change) < $resolution && [dict get $state exact] && $still} {
+        set quiet [expr {abs($last - $settled) < $still && abs($last) <= $far}]
+        if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
             return $state
         }
         set needed [expr {abs($change) < $resolution ? 1 : 2}]
