@@ -335,9 +335,17 @@ proc lock::settle {channel state} {
             set before [run_window $channel state $control]
         }
         set after [run_window $channel state $control]
+        set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
+
+        # a window still moving keeps the target of the last quiet one
+        set target [target {*}$after]
+        if {abs([lindex $after 0] - $settled) < $still} {
+            dict set state trusted $target
+        } elseif {[dict exists $state trusted]} {
+            set target [dict get $state trusted]
+        }
         dict set state last $after
-        dict set state estimate [list $control \
-            [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]] [target {*}$after]]
+        dict set state estimate [list $control $settled $target]
         dict set state exact 1
         update_slope state
     }
@@ -388,6 +396,7 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
             # The new duty moves the edges at once, and what remains of the last settling decays
             # as before. The pump sees no duty, so the last zero-charge lateness is the target.
             lassign [dict get $state estimate] control settled_before target
+            dict set state trusted $target
             set lateness_before [lindex [dict get $state last] 0]
             dict set state count 0
             dict set state previous {}
