@@ -212,7 +212,7 @@ test lock-settle-no-zero "a pump that always charges ends the search with an err
 } -cleanup {
     set lock::runner $runner_saved
     set model::lateness_floor 0
-} -returnCodes error -match glob -result {no lock in 16 windows*}
+} -returnCodes error -match glob -result {no lock in 24 windows*}
 
 proc fake_simulator {args} {
     set script [file join $::root tests cases lock_simulator.tcl]

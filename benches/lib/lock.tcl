@@ -30,12 +30,12 @@ namespace eval lock {
     # Windows from power-up, and the most windows one duty may take. The first power-up
     # window settles faster than the rest, so the ratio is taken from the three after it.
     variable first_windows 4
-    variable most_windows 16
+    variable most_windows 24
 
     # A control step worth less than this much tapn7 movement ends the search, once the last
     # window is this close to its settled value. The charge lags a moving line by about a
     # window, which puts some 2 ps on the zero-charge lateness when the line moves by 5 ps.
-    variable resolution 2e-12
+    variable resolution 3e-12
     variable still 5e-12
 
     # end of the held run so far, and whether it has started
@@ -337,9 +337,15 @@ proc lock::settle {channel state} {
         set after [run_window $channel state $control]
         set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
 
-        # a window still moving keeps the target of the last quiet one
+        # The target is the mean over the quiet windows at this control, as the charge of
+        # one window scatters by a few ps of lateness; a window still moving keeps the
+        # target of the last quiet ones.
+        if {$needed == 2} {dict set state quiet {}}
         set target [target {*}$after]
         if {abs([lindex $after 0] - $settled) < $still} {
+            dict lappend state quiet $target
+            set quiet [dict get $state quiet]
+            set target [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
             dict set state trusted $target
         } elseif {[dict exists $state trusted]} {
             set target [dict get $state trusted]
@@ -377,7 +383,7 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
         set_duty $channel $duty $level
         if {![dict size $state]} {
             set control [start_control $corner]
-            set state [dict create count 0 reference {} first_reference {} previous {} \
+            set state [dict create count 0 reference {} first_reference {} previous {} quiet {} \
                 lateness_slope $lateness_slope]
             apply $channel $control
             begin $channel
@@ -397,6 +403,7 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
             # as before. The pump sees no duty, so the last zero-charge lateness is the target.
             lassign [dict get $state estimate] control settled_before target
             dict set state trusted $target
+            dict set state quiet {}
             set lateness_before [lindex [dict get $state last] 0]
             dict set state count 0
             dict set state previous {}

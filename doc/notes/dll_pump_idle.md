@@ -12,10 +12,8 @@ The common-mode loop is closed only while a pulse is high. cp_loop therefore hol
 
 ## The control pair at lock
 
-phase_spacing now takes its control pair from the search in the lock library (benches/lib/lock.tcl). The pfd, charge_pump, ref_buf and dll_core are all in the deck and in the mismatch sample. A source holds vcp - vcn, and the common mode is tied through 1 kohm to the level of the pump's reference (5/9 of vdd), so the CMFB is never driven to a rail. The pump's differential charge in a period is the mean of the two sense currents, integrated between two ref rises.
+phase_spacing now takes its control pair from the search in the lock library (benches/lib/lock.tcl). The pfd, charge_pump, ref_buf and dll_core are all in the deck and in the mismatch sample. A source holds vcp - vcn, and the common mode is tied through 1 kohm to the level of the pump's reference (5/9 of vdd), so the CMFB is never driven to a rail. The pump's differential charge in a period is the mean of the two sense currents, integrated from 8 ns after one ref_clk rise to 6 ns after the next, which holds one pump pulse.
 
-A coarse search from power-up, as before, finds the control where the first tapn7 edge meets ref. A held run then continues from there, and Newton steps on the charge of the last period of each hold, with the charge per volt taken from the first two holds, stop when a step would move tapn7 by less than 2 ps. The lock offset is tapn7's rise against ref's rise in that last period.
-
-Two effects set the length of the held run. The line's bias nodes settle with about 16 ns after a control step, and more slowly from power-up, so tapn7 still drifted by about 1 ps a period 150 ns after power-up at a fixed control. With a 50 ps maximum step the charge of one period scattered by about 0.15 fC from period to period (13 ps of tapn7), and the Newton steps wandered without converging, so the held run steps at 20 ps at most. Only the measured period runs at reltol=1e-4.
+The search is one held run from power-up, read a period at a time. The held line settles by a factor of about 0.46 a period, so each control is held for two periods and its settled lateness is extrapolated from them. The control is stepped until tapn7 settles at the lateness where the last quiet period put no charge on the filter. The search, its limits and its figures are described in the note on the lock search.
 
 In the first run at tt (no mismatch) the charge crossed zero with tapn7 about 11 ps early (lock_offset_signed_ps = -11.7, phase_spacing --samples 0). The pfd and charge_pump alone, driven by two equal edges through 100 ohm, deliver 0.012 fC a period at zero skew (about 1 ps) and 0.009 fC per ps of skew.
