@@ -302,3 +302,30 @@ test lock-duty-garbled "a garbled pulse is an error" -setup {
 } -cleanup {
     lock::stop $channel
 } -returnCodes error -match glob -result {ref_clk pulse value is not a number*}
+
+test lock-fit-line "a straight charge line through four windows crosses zero at its lateness" -body {
+    set windows {{-20e-12 -63e-18} {-10e-12 27e-18} {-16e-12 -27e-18} {-6e-12 63e-18}}
+    format %.1f [expr {[lock::fitted_target $windows 2e-12] * 1e12}]
+} -result -13.0
+
+test lock-fit-order "the same zero with the windows reversed" -body {
+    set windows {{-6e-12 63e-18} {-16e-12 -27e-18} {-10e-12 27e-18} {-20e-12 -63e-18}}
+    format %.1f [expr {[lock::fitted_target $windows 2e-12] * 1e12}]
+} -result -13.0
+
+test lock-fit-last-four "only the last four windows count, and far ones not at all" -body {
+    set windows {{-30e-12 5e-15} {-20e-12 -63e-18} {-10e-12 27e-18} {300e-12 1e-15} {-6e-12 63e-18}}
+    format %.1f [expr {[lock::fitted_target $windows 2e-12] * 1e12}]
+} -result -13.0
+
+test lock-fit-narrow "windows within the spread give no line" -body {
+    lock::fitted_target {{-12e-12 9e-18} {-11e-12 18e-18} {-12.5e-12 4e-18}} 2e-12
+} -result {}
+
+test lock-fit-falling "a falling charge line is no line" -body {
+    lock::fitted_target {{-20e-12 63e-18} {-6e-12 -63e-18}} 2e-12
+} -result {}
+
+test lock-fit-garbled "a garbled window is an error" -body {
+    lock::fitted_target {{-20e-12 63e-18} {-6e-12 nan}} 2e-12
+} -returnCodes error -match glob -result {window value is not a number*}

@@ -27,6 +27,9 @@ namespace eval lock {
     variable early_gain 4e-6
     variable far 40e-12
 
+    # the least spread of tapn7 lateness over the last four windows that a fitted charge line needs
+    variable spread 2e-12
+
     # Windows from power-up, and the most windows one duty may take. The first power-up
     # window settles faster than the rest, so the ratio is taken from the three after it.
     variable first_windows 4
@@ -120,6 +123,33 @@ proc lock::target {lateness charge} {
     if {abs($lateness) > $far} {return 0.0}
     set gain [expr {$charge > 0 ? $late_gain : $early_gain}]
     return [expr {$lateness - $charge / $gain}]
+}
+
+# Lateness of zero charge from a straight line through the last windows near lock, each
+# {lateness charge}: the pump's charge per ps differs by more than three to one between the
+# corners and the sides of lock, so a fixed gain sends the steps back and forth. Returns
+# nothing when the windows do not spread by the given lateness or give no rising line.
+proc lock::fitted_target {windows spread} {
+    variable far
+    set near {}
+    foreach window [lrange $windows end-3 end] {
+        lassign $window lateness charge
+        foreach value [list $lateness $charge] {number $value "window value"}
+        if {abs($lateness) <= $far} {lappend near [list $lateness $charge]}
+    }
+    if {[llength $near] < 2} return
+    set count [llength $near]
+    set mean_lateness [expr {[tcl::mathop::+ {*}[lmap window $near {lindex $window 0}]] / $count}]
+    set mean_charge [expr {[tcl::mathop::+ {*}[lmap window $near {lindex $window 1}]] / $count}]
+    set across 0.0
+    set square 0.0
+    foreach window $near {
+        lassign $window lateness charge
+        set across [expr {$across + ($lateness - $mean_lateness) * ($charge - $mean_charge)}]
+        set square [expr {$square + ($lateness - $mean_lateness) ** 2}]
+    }
+    if {sqrt($square / $count) < $spread || $across <= 0} return
+    return [expr {$mean_lateness - $mean_charge * $square / $across}]
 }
 
 # control step from a settled lateness to a target, held to the largest move:
@@ -305,6 +335,7 @@ proc lock::update_slope {stateName} {
 proc lock::settle {channel state} {
     variable far
     variable still
+    variable spread
     variable resolution
     variable range
     variable most_windows
@@ -341,6 +372,7 @@ proc lock::settle {channel state} {
         # one window scatters by a few ps of lateness; a window still moving keeps the
         # target of the last quiet ones.
         if {$needed == 2} {dict set state quiet {}}
+        dict lappend state windows $after
         set target [target {*}$after]
         if {abs([lindex $after 0] - $settled) < $still} {
             dict lappend state quiet $target
@@ -350,6 +382,8 @@ proc lock::settle {channel state} {
         } elseif {[dict exists $state trusted]} {
             set target [dict get $state trusted]
         }
+        set fitted [fitted_target [dict get $state windows] $spread]
+        if {$fitted ne ""} {set target $fitted}
         dict set state last $after
         dict set state estimate [list $control $settled $target]
         dict set state exact 1
@@ -383,7 +417,7 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
         set_duty $channel $duty $level
         if {![dict size $state]} {
             set control [start_control $corner]
-            set state [dict create count 0 reference {} first_reference {} previous {} quiet {} \
+            set state [dict create count 0 reference {} first_reference {} previous {} quiet {} windows {} \
                 lateness_slope $lateness_slope]
             apply $channel $control
             begin $channel
@@ -404,6 +438,7 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
             lassign [dict get $state estimate] control settled_before target
             dict set state trusted $target
             dict set state quiet {}
+            dict set state windows {}
             set lateness_before [lindex [dict get $state last] 0]
             dict set state count 0
             dict set state previous {}
