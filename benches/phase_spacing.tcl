@@ -53,6 +53,7 @@ if {[catch {lock::search $channel $duties spacing} results]} {
     puts stderr $results
     exit 1
 }
+puts [format "simulator cpu: %.1f s" [lock::cpu_seconds $channel]]
 lock::stop $channel
 
 lassign [lock::worst_offset [lmap result $results {lindex $result 2}]] magnitude signed

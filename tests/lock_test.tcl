@@ -212,7 +212,7 @@ test lock-settle-no-zero "a pump that always charges ends the search with an err
 } -cleanup {
     set lock::runner $runner_saved
     set model::lateness_floor 0
-} -returnCodes error -match glob -result {no lock in 24 windows*}
+} -returnCodes error -match glob -result {no lock in 12 windows*}
 
 proc fake_simulator {args} {
     set script [file join $::root tests cases lock_simulator.tcl]
@@ -329,3 +329,61 @@ test lock-fit-falling "a falling charge line is no line" -body {
 test lock-fit-garbled "a garbled window is an error" -body {
     lock::fitted_target {{-20e-12 63e-18} {-6e-12 nan}} 2e-12
 } -returnCodes error -match glob -result {window value is not a number*}
+
+test lock-ratio-corner "a known corner has its settling ratio, any other none" -body {
+    list [lock::corner_ratio tt] [lock::corner_ratio slow_cold] [lock::corner_ratio nokit_corner]
+} -result {0.47 0.42 {}}
+
+test lock-duty-move "a longer high time steps the control up by its share of the slope" -body {
+    list [format %.5f [lock::duty_move 0.498 0.502 -13e-9]] [format %.5f [lock::duty_move 0.502 0.498 -13e-9]]
+} -result {0.00308 -0.00308}
+
+test lock-duty-move-rising "a lateness that rises with the control is an error" -body {
+    lock::duty_move 0.498 0.502 13e-9
+} -returnCodes error -match glob -result {lateness slope * does not fall with the control}
+
+test lock-pair-known "the pair sits about the pump's reference level, vcp above by half the difference" -body {
+    lmap value [lock::control_pair -0.07 1.8] {format %.4f $value}
+} -result {0.9650 1.0350}
+
+test lock-pair-garbled "a garbled control is an error" -body {
+    lock::control_pair {} 1.8
+} -returnCodes error -match glob -result {control is not a number*}
+
+proc locked_pair_case {args} {
+    array set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) 1.8
+    set channel [fake_simulator "print=0 1.8 1e-09 1e-10 1e-10 4.9e-09 1e-08" {*}$args]
+    set code [catch {lock::locked_pair $channel} result]
+    lock::stop $channel
+    set lock::running 0
+    array unset ::env SIGNOFF_*
+    array set ::env [array get saved]
+    return -code $code $result
+}
+
+test lock-locked-pair "a loop settled at zero charge returns its pair and offset" -body {
+    lmap value [locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08 edge_fb=1.1188e-08] {format %.4f $value}
+} -result {0.9650 1.0350 -12.0000}
+
+test lock-locked-pair-late "a late tapn7 gives a positive offset" -body {
+    format %.1f [lindex [locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08 edge_fb=1.1208e-08] 2]
+} -result 8.0
+
+test lock-locked-pair-no-lock "a charge that never changes ends the search with an error" -body {
+    locked_pair_case charge_p=1e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1188e-08
+} -returnCodes error -match glob -result {no lock in 12 windows*}
+
+test lock-locked-pair-unread "a window with no tapn7 edge is an error" -body {
+    locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08
+} -returnCodes error -result {no value for edge_fb}
+
+test lock-cpu-known "the simulator's CPU time is a number of seconds" -setup {
+    set channel [fake_simulator]
+} -body {
+    set seconds [lock::cpu_seconds $channel]
+    expr {[string is double -strict $seconds] && $seconds >= 0 && $seconds < 60}
+} -cleanup {
+    lock::stop $channel
+} -result 1

@@ -30,10 +30,14 @@ namespace eval lock {
     # the least spread of tapn7 lateness over the last four windows that a fitted charge line needs
     variable spread 2e-12
 
-    # Windows from power-up, and the most windows one duty may take. The first power-up
-    # window settles faster than the rest, so the ratio is taken from the three after it.
-    variable first_windows 4
-    variable most_windows 24
+    # Settling ratio of a period at each corner, from power-up windows 2 to 4 of the nominal
+    # sample (0.474, 0.42 and 0.50). With a known ratio the settled lateness at power-up is
+    # taken from windows 2 and 3, otherwise the ratio is measured over windows 2 to 4. The
+    # first window settles faster than the rest and is never used.
+    variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
+
+    # the most windows one duty may take
+    variable most_windows 12
 
     # A control step worth less than this much tapn7 movement ends the search, once the last
     # window is this close to its settled value. The charge lags a moving line by about a
@@ -86,6 +90,30 @@ proc lock::start_control {corner} {
     variable starts
     if {[dict exists $starts $corner]} {return [dict get $starts $corner]}
     return 0.0
+}
+
+proc lock::corner_ratio {corner} {
+    variable ratios
+    if {[dict exists $ratios $corner]} {return [dict get $ratios $corner]}
+    return ""
+}
+
+# Control step that puts tapn7 back where it was after a change of ref_clk duty: tapn7's rise
+# follows the ref_clk fall through the line, so it moves by the change of high time.
+proc lock::duty_move {from to lateness_slope} {
+    variable period
+    foreach value [list $from $to $lateness_slope] {number $value "duty step input"}
+    if {$lateness_slope >= 0} {error "lateness slope $lateness_slope s/V does not fall with the control"}
+    return [expr {-($to - $from) * $period / $lateness_slope}]
+}
+
+# The pair as the column sees it, from the held difference and the common mode
+proc lock::control_pair {control level} {
+    variable common_fraction
+    number $control control
+    number $level level
+    set common [expr {$level * $common_fraction}]
+    return [list [expr {$common + $control / 2.0}] [expr {$common - $control / 2.0}]]
 }
 
 # Settling ratio of one period from three windows at one control. The held line settles
@@ -235,6 +263,16 @@ proc lock::start {folder name text} {
     return $channel
 }
 
+# CPU seconds of the simulator so far, from its process record
+proc lock::cpu_seconds {channel} {
+    set handle [open /proc/[lindex [pid $channel] end]/stat]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+
+    # utime and stime, fields 14 and 15 of the record, in ticks of 10 ms
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+}
+
 proc lock::stop {channel} {
     catch {puts $channel quit}
     catch {close $channel}
@@ -329,13 +367,40 @@ proc lock::update_slope {stateName} {
     dict set state lateness_slope $slope
 }
 
+# Settled estimate at a control from its last two windows. The target is the mean over the
+# quiet windows at this control, as the charge of one window scatters by a few ps of
+# lateness; a window still moving keeps the target of the last quiet ones, and a charge
+# line through the last windows near lock replaces both.
+proc lock::observe {stateName control before after fresh} {
+    variable still
+    variable spread
+    upvar 1 $stateName state
+    set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
+    if {$fresh} {dict set state quiet {}}
+    dict lappend state windows $after
+    set target [target {*}$after]
+    if {abs([lindex $after 0] - $settled) < $still} {
+        dict lappend state quiet $target
+        set quiet [dict get $state quiet]
+        set target [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
+        dict set state trusted $target
+    } elseif {[dict exists $state trusted]} {
+        set target [dict get $state trusted]
+    }
+    set fitted [fitted_target [dict get $state windows] $spread]
+    if {$fitted ne ""} {set target $fitted}
+    dict set state last $after
+    dict set state estimate [list $control $settled $target]
+    dict set state exact 1
+    update_slope state
+}
+
 # One duty of the search, stepping from the settled estimate at the present control until a
 # step would move tapn7 by less than the resolution. Each new control is held for two
 # windows, and an estimate not yet taken from two windows at its control gets one more.
 proc lock::settle {channel state} {
     variable far
     variable still
-    variable spread
     variable resolution
     variable range
     variable most_windows
@@ -366,37 +431,8 @@ proc lock::settle {channel state} {
             set before [run_window $channel state $control]
         }
         set after [run_window $channel state $control]
-        set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
-
-        # The target is the mean over the quiet windows at this control, as the charge of
-        # one window scatters by a few ps of lateness; a window still moving keeps the
-        # target of the last quiet ones.
-        if {$needed == 2} {dict set state quiet {}}
-        dict lappend state windows $after
-        set target [target {*}$after]
-        if {abs([lindex $after 0] - $settled) < $still} {
-            dict lappend state quiet $target
-            set quiet [dict get $state quiet]
-            set target [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
-            dict set state trusted $target
-        } elseif {[dict exists $state trusted]} {
-            set target [dict get $state trusted]
-        }
-        set fitted [fitted_target [dict get $state windows] $spread]
-        if {$fitted ne ""} {set target $fitted}
-        dict set state last $after
-        dict set state estimate [list $control $settled $target]
-        dict set state exact 1
-        update_slope state
+        observe state $control $before $after [expr {$needed == 2}]
     }
-}
-
-proc lock::pair {channel} {
-    variable clock_time
-    set at [format %.6g $clock_time]
-    set text [ask $channel "meas tran pair_p find v(vcp) at=$at"]
-    append text [ask $channel "meas tran pair_n find v(vcn) at=$at"]
-    return [phase::figures $text {pair_p pair_n}]
 }
 
 # The search as the loop takes it, from power-up at the corner's start control, then each
@@ -404,9 +440,10 @@ proc lock::pair {channel} {
 # the offset being tapn7's settled rise against ref's at the control of zero net pump
 # charge. Each duty hands its last two windows to the caller, the later of the two
 # holding the edges launched by the first one's ref rise.
-proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
-    variable first_windows
+proc lock::search {channel duties {each {}}} {
+    variable period
     variable lateness_slope
+    variable range
     global env
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
     if {![info exists env(SIGNOFF_VDD)]} {error "SIGNOFF_VDD is not set"}
@@ -421,11 +458,14 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
                 lateness_slope $lateness_slope]
             apply $channel $control
             begin $channel
+            set ratio [corner_ratio $corner]
             set windows {}
-            for {set k 0} {$k < $first_windows} {incr k} {
+            for {set k 0} {$k < ($ratio eq "" ? 4 : 3)} {incr k} {
                 lappend windows [run_window $channel state $control]
             }
-            set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
+            if {$ratio eq ""} {
+                set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
+            }
             set last [lindex $windows end]
             dict set state ratio $ratio
             dict set state estimate [list $control \
@@ -433,45 +473,51 @@ proc lock::search {channel duties {each {}} {pair_of lock::pair}} {
             dict set state exact 1
             dict set state last $last
         } else {
-            # The new duty moves the edges at once, and what remains of the last settling decays
-            # as before. The pump sees no duty, so the last zero-charge lateness is the target.
-            lassign [dict get $state estimate] control settled_before target
+            # The new duty moves tapn7 at once, so the control steps by the move that puts it
+            # back and the zero-charge lateness of the last duty stays the target: the pump
+            # sees no duty. The last duty's windows stay in the charge line for the same reason.
+            lassign [dict get $state estimate] control settled target
+            set shift [expr {($duty - $previous_duty) * $period}]
+            dict set state previous [list $control [expr {$settled + $shift}] $target]
             dict set state trusted $target
-            dict set state quiet {}
-            dict set state windows {}
-            set lateness_before [lindex [dict get $state last] 0]
             dict set state count 0
-            dict set state previous {}
+            set control [expr {$control + [duty_move $previous_duty $duty [dict get $state lateness_slope]]}]
+            if {abs($control) > $range} {
+                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            }
+            set before [run_window $channel state $control]
             set after [run_window $channel state $control]
-            dict set state last $after
-            dict set state estimate [list $control \
-                [expr {[lindex $after 0] - [dict get $state ratio] * ($lateness_before - $settled_before)}] \
-                $target]
-            dict set state exact 0
+            observe state $control $before $after 1
         }
         set state [settle $channel $state]
+        set previous_duty $duty
         lassign [dict get $state estimate] control settled offset
         puts [format "lock: duty %.1f %%, %d windows, control %.5f V, settled %.1f ps, offset %.1f ps" \
             [expr {$duty * 100}] [dict get $state count] $control [expr {$settled * 1e12}] [expr {$offset * 1e12}]]
         if {$each ne ""} {
             {*}$each $channel $duty $control $offset [dict get $state first_reference]
         }
-        lappend results [list {*}[{*}$pair_of $channel] $offset]
+        lappend results [list {*}[control_pair $control $level] $offset]
     }
     return $results
 }
 
-# The locked control pair for another bench: the caller's load lines (no node names of
-# its own beyond the taps, ref, vdd, vss and ibias) at a 50 % ref_clk.
-# Returns {vcp vcn offset_ps}.
+# The locked control pair at a 50 % ref_clk for a bench that starts closed-loop from it, on a
+# simulator running a deck from lock::deck: {vcp vcn offset_ps}
+proc lock::locked_pair {channel} {
+    lassign [lindex [search $channel 0.5] 0] vcp vcn offset
+    return [list $vcp $vcn [expr {$offset * 1e12}]]
+}
+
+# The same with the deck written and run here, with the caller's load lines (no node names
+# of its own beyond the taps, ref, vdd, vss and ibias)
 proc lock::control {extra {name lock}} {
     global env
     set channel [start $env(SIGNOFF_DIR) $name [deck "locked control pair" $extra]]
-    if {[catch {lindex [search $channel 0.5] 0} result]} {
+    if {[catch {locked_pair $channel} result]} {
         stop $channel
         error $result
     }
     stop $channel
-    lassign $result vcp vcn offset
-    return [list $vcp $vcn [expr {$offset * 1e12}]]
+    return $result
 }
