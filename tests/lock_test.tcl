@@ -212,7 +212,7 @@ test lock-settle-no-zero "a pump that always charges ends the search with an err
 } -cleanup {
     set lock::runner $runner_saved
     set model::lateness_floor 0
-} -returnCodes error -match glob -result {no lock in 12 windows*}
+} -returnCodes error -match glob -result {no lock in 24 windows*}
 
 proc fake_simulator {args} {
     set script [file join $::root tests cases lock_simulator.tcl]
@@ -373,7 +373,7 @@ test lock-locked-pair-late "a late tapn7 gives a positive offset" -body {
 
 test lock-locked-pair-no-lock "a charge that never changes ends the search with an error" -body {
     locked_pair_case charge_p=1e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1188e-08
-} -returnCodes error -match glob -result {no lock in 12 windows*}
+} -returnCodes error -match glob -result {no lock in 24 windows*}
 
 test lock-locked-pair-unread "a window with no tapn7 edge is an error" -body {
     locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08

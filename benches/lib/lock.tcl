@@ -37,7 +37,7 @@ namespace eval lock {
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
     # the most windows one duty may take
-    variable most_windows 12
+    variable most_windows 24
 
     # A control step worth less than this much tapn7 movement ends the search, once the last
     # window is this close to its settled value. The charge lags a moving line by about a
