@@ -15,17 +15,50 @@ Four causes were found.
 
 The search is one held run from power-up at a start control near the nominal lock of the corner (-0.07 V at tt, 0 V at slow_cold, -0.13 V at fast_hot, 0 V elsewhere). The run is read in windows of one period, each from 6 ns after a ref_clk rise to the next such point, so that the pump pulse lies inside it. Every window gives tapn7's rise against the ref rise, the pump charge, and the ref rise itself. The control source settles in 0.1 ns, and the charge is integrated from 2 ns past the window's start, because a control step puts about 1 fC per mV through the sense sources as the filter capacitors follow it.
 
-- The settling ratio comes from power-up windows 2 to 4. The first window settles faster than the rest and is left out.
+- The settling ratio of a period is fixed for each known corner (0.47 at tt, 0.42 at slow_cold, 0.50 at fast_hot), from power-up windows 2 to 4 of the nominal sample. The settled lateness at power-up is then taken from windows 2 and 3. At any other corner the ratio is measured over windows 2 to 4 as before. The first window settles faster than the rest and is never used.
 - Each new control is held for two windows, and the settled lateness is extrapolated from them with that ratio.
-- The target is the lateness of zero charge, taken from the last window's lateness and charge with the late or early gain. Beyond 40 ps from ref the target is ref itself. While a window is still more than 5 ps from its settled value, the target of the last quiet window is kept. A new duty starts from the target of the one before, since the pump does not see the duty.
+- The target is the lateness of zero charge, taken from the last window's lateness and charge with the late or early gain, or from a charge line through the last four windows near lock once they spread by 2 ps. Beyond 40 ps from ref the target is ref itself. While a window is still more than 5 ps from its settled value, the target of the last quiet window is kept.
 - The control steps by the settled lateness against the target, using a slope of -13 ps per mV that a secant replaces once a step moves tapn7 by 20 ps or more.
-- The search ends when the next step would move tapn7 by less than 2 ps and the last window is within 5 ps of its settled value. A duty that needs more than 16 windows, or a control beyond ±0.6 V, ends the bench with an error. The transient stops at 1 us, so a missed stop cannot run on.
+- The search ends when the next step would move tapn7 by less than 3 ps and the last window is within 5 ps of its settled value. A duty that needs more than 24 windows, or a control beyond ±0.6 V, ends the bench with an error. The transient stops at 1 us, so a missed stop cannot run on.
+- The second duty starts with a control step that puts tapn7 back where the first duty left it. tapn7's rise follows the ref_clk fall through the line, so the change of high time (40 ps from 49.8 % to 50.2 %) moves it at once, and the step is that change over the lateness slope. The zero-charge lateness of the first duty is the starting target, and the first duty's windows stay in the charge line, since the pump does not see the duty.
 - The duty goes into alter with the supply as a number and is read back with `print`. A pulse that did not change is an error.
 
 The sixteen intervals are read from the ref rise of the last window but one, whose edges all fall within the last two windows at the final control, so no extra period is run.
 
+The control pair is returned as the pump reference level (5/9 of the supply) plus and minus half the held difference. Another bench gets it at a 50 % ref_clk from `lock::locked_pair`, given a simulator running a deck from `lock::deck`, or from `lock::control`, which writes and runs that deck with the caller's loads. Both return vcp and vcn in volts and the lock offset in ps.
+
+## Where the CPU goes
+
+A window of one period at the 20 ps maximum step costs 2.8 CPU-seconds on a lightly loaded machine and 3.5 to 4.5 s under a load of about 8. Every timepoint is set by the maximum step (2880 points for 56 ns), and a point takes 3.2 Newton iterations, three quarters of the time in device evaluation. Reading the deck and the models costs 4.7 s a sample, of which 0.4 s is the standard cell library. These figures come from batch copies of the tt deck held at -0.071 V for 56 ns (22 Dec 2026, extracted dll_core, nominal sample).
+
+| change | CPU for 56 ns | effect on the figures |
+|---|---|---|
+| none (20 ps, reltol 1e-3) | 14.6 to 17.8 s | reference |
+| KLU | 15.3 s | none |
+| 50 ps maximum step | 9.0 to 11.8 s | lateness within 0.6 ps, window charge moved by 60 to 220 aC |
+| 100 ps maximum step | 7.0 s | lateness 8 ps off |
+| 50 ps, chgtol 1e-16 | 16.6 s | charge within 7 aC of a 10 ps run |
+| reltol 1e-4 | 23.8 s | lateness within 0.2 ps, charge moved by up to 120 aC |
+| bypass | 14.5 s | lateness 15 ps off |
+| Gear integration | 17.9 s | charge moved by up to 60 aC |
+
+In the window nearest lock (tapn7 6 ps early) the charge differs by 28 aC between 10 ps and 20 ps steps, which is 3 to 7 ps of zero-charge lateness, so the step cannot be raised without moving the lock offset by more than that. ngspice fixes the maximum step when the transient starts, and a held run cannot be read at a finer step in some windows than in others.
+
 ## Figures
 
-phase_spacing --samples 0 at tt (extracted dll_core, 22 Dec 2026) locked in 10 windows at 49.8 % and 8 at 50.2 %, with lock offsets of -12.3 and -8.5 ps. Held for 15 periods at -0.07 V from power-up, the same deck settles to a tapn7 lateness of -5.6 ps and a charge of +67 aC a period, which puts zero charge at about -13 ps with the late gain. With the duty applied, the wrap interval is 528 ps at 49.8 % and 602 ps at 50.2 %, and the worst error at tt without mismatch is 97.2 ps, at 49.8 %.
+The runs below are `signoff sim signoff/haytap.toml phase_spacing` on 22 Dec 2026 with the extracted dll_core and the schematics of ref_buf, pfd and charge_pump, under a machine load of about 4 to 8. CPU is the simulator's own user and system time as the bench prints it, and the search before the fixed ratios is given for comparison (its CPU includes about 2 s of the sign-off command).
 
-Under a machine load of about 8 a window costs 3.5 to 4.5 CPU-seconds (about 2.7 s with the machine lightly loaded), and a sample takes 14 to 18 windows for the two duties. The 25 CPU-seconds a sample that a 40-minute budget for 90 samples needs is not reached.
+| corner, nominal sample | windows (49.8 % + 50.2 %) | simulator CPU | worst_error_ps | lock_offset_signed_ps |
+|---|---|---|---|---|
+| tt, before | 10 + 8 | 72 s | 97.2 | -12.3 |
+| tt | 11 + 6 | 67 s | 100.5 | -9.9 |
+| slow_cold, before | 12 + 14 | 87 s | 146.6 | -10.7 |
+| slow_cold | 11 + 4 | 65 s | 147.0 | +14.7 |
+| fast_hot, before | 22 + 6 | 94 s | 91.9 | -6.7 |
+| fast_hot | 11 + 8 | 82 s | 100.5 | -5.2 |
+
+The nominal runs used `--samples 0 --out build/runs/ps.CORNER`. At tt the worst interval moved by 3.3 ps and the lock offset by 2.4 ps. The worst interval is the wrap from tap7 to tapn0, and it follows any lateness that is still settling when the intervals are read (the last two tt windows at 49.8 % read -12.8 and -10.9 ps). At fast_hot the wrap came out 9 ps shorter than before for the same reason: the earlier search read it after 22 windows, and this one after 11 with the line still moving by 3 ps a window. The signed offset at slow_cold changed sign because the charge near lock there is within the scatter of a window (about 30 aC, or 3 to 7 ps of lateness).
+
+The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-seconds in all (1316 s on two cores). Twenty-nine locked, in 12 to 29 windows and 57 to 146 CPU-seconds each (86 s on average). Their worst interval error is 164.6 ps (sample 3) and their largest lock offset is 39.5 ps early (sample 29). Sample 9 did not lock in 24 windows. Its charge stayed at +60 to +115 aC while tapn7 drifted from -9 to -31 ps at a nearly constant control, about 1.5 ps a window, which is slower than the settling ratio describes, and its zero-charge lateness lies near or beyond the 40 ps that the target rule treats as far from lock.
+
+The share of 20 CPU-seconds a sample (40 at most) is not reached. At 2.8 CPU-seconds a window and 4.7 s to read the deck, it allows about five windows for both duties, while the line needs three windows from power-up and two for every control it is read at.
