@@ -59,6 +59,6 @@ The runs below are `signoff sim signoff/haytap.toml phase_spacing` on 22 Dec 202
 
 The nominal runs used `--samples 0 --out build/runs/ps.CORNER`. At tt the worst interval moved by 3.3 ps and the lock offset by 2.4 ps. The worst interval is the wrap from tap7 to tapn0, and it follows any lateness that is still settling when the intervals are read (the last two tt windows at 49.8 % read -12.8 and -10.9 ps). At fast_hot the wrap came out 9 ps shorter than before for the same reason: the earlier search read it after 22 windows, and this one after 11 with the line still moving by 3 ps a window. The signed offset at slow_cold changed sign because the charge near lock there is within the scatter of a window (about 30 aC, or 3 to 7 ps of lateness).
 
-The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-seconds in all (1316 s on two cores). Twenty-nine locked, in 12 to 29 windows and 57 to 146 CPU-seconds each (86 s on average). Their worst interval error is 164.6 ps (sample 3) and their largest lock offset is 39.5 ps early (sample 29). Sample 9 did not lock in 24 windows. Its charge stayed at +60 to +115 aC while tapn7 drifted from -9 to -31 ps at a nearly constant control, about 1.5 ps a window, which is slower than the settling ratio describes, and its zero-charge lateness lies near or beyond the 40 ps that the target rule treats as far from lock.
+The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-seconds in all (1316 s on two cores). Twenty-nine locked, in 13 to 29 windows and 57 to 146 CPU-seconds each (86 s on average). Their worst interval error is 164.6 ps (sample 3) and their largest lock offset is 39.5 ps early (sample 29). Sample 9 did not lock in 24 windows. Its search stepped tapn7 from -9 to -31 ps, 2 to 5 ps at a time, while the charge stayed at +60 to +115 aC, so its zero-charge lateness lies near or beyond 40 ps early, where the target rule no longer uses the charge. The last step, to the -74 ps of a charge line through the last windows, left tapn7 at -96 ps when the windows ran out.
 
 The share of 20 CPU-seconds a sample (40 at most) is not reached. At 2.8 CPU-seconds a window and 4.7 s to read the deck, it allows about five windows for both duties, while the line needs three windows from power-up and two for every control it is read at.
