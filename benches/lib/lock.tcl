@@ -337,7 +337,8 @@ proc lock::window {channel control} {
     lassign [phase::figures $text {charge_p charge_n edge_ref edge_fb}] positive negative reference feedback
     set charge [expr {($positive + $negative) / 2}]
     set lateness [expr {$feedback - $reference}]
-    puts [format "lock: %s s, control %.5f V, %.4g C, tapn7 %.1f ps" $end $control $charge [expr {$lateness * 1e12}]]
+    puts [format "lock: %s s, control %.5f V, %.4g C, tapn7 %.1f ps, cpu %.1f s" \
+        $end $control $charge [expr {$lateness * 1e12}] [cpu_seconds $channel]]
     return [list $lateness $charge $reference]
 }
 

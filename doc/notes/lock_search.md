@@ -29,7 +29,7 @@ The control pair is returned as the pump reference level (5/9 of the supply) plu
 
 ## Where the CPU goes
 
-A window of one period at the 20 ps maximum step costs 2.8 CPU-seconds on a lightly loaded machine and 3.5 to 4.5 s under a load of about 8. Every timepoint is set by the maximum step (2880 points for 56 ns), and a point takes 3.2 Newton iterations, three quarters of the time in device evaluation. Reading the deck and the models costs 4.7 s a sample, of which 0.4 s is the standard cell library. These figures come from batch copies of the tt deck held at -0.071 V for 56 ns (22 Dec 2026, extracted dll_core, nominal sample).
+A window of one period at the 20 ps maximum step costs 2.8 CPU-seconds on a lightly loaded machine and 3.5 to 4.5 s under a load of about 8. Every timepoint is set by the maximum step (2880 points for 56 ns), and a point takes 3.2 Newton iterations, three quarters of the time in device evaluation. Reading the deck and the models costs 4.7 s a sample, of which 0.4 s is the standard cell library. These figures come from batch copies of the tt deck held at -0.071 V for 56 ns (22 Dec 2026, extracted dll_core, nominal sample). Each window line of the bench now ends with the simulator's CPU so far. In the tt run with `--samples 0 --out build/runs/ps.tt.cpu` the sample took 56.8 CPU-seconds: 7 s to read the deck and find the operating point, 9 s for the three power-up windows (the first reaches from 0 to 16 ns), 23 s for the eight windows of the steps at 49.8 %, and 18 s for the six windows at 50.2 %.
 
 | change | CPU for 56 ns | effect on the figures |
 |---|---|---|
@@ -60,5 +60,7 @@ The runs below are `signoff sim signoff/haytap.toml phase_spacing` on 22 Dec 202
 The nominal runs used `--samples 0 --out build/runs/ps.CORNER`. At tt the worst interval moved by 3.3 ps and the lock offset by 2.4 ps. The worst interval is the wrap from tap7 to tapn0, and it follows any lateness that is still settling when the intervals are read (the last two tt windows at 49.8 % read -12.8 and -10.9 ps). At fast_hot the wrap came out 9 ps shorter than before for the same reason: the earlier search read it after 22 windows, and this one after 11 with the line still moving by 3 ps a window. The signed offset at slow_cold changed sign because the charge near lock there is within the scatter of a window (about 30 aC, or 3 to 7 ps of lateness).
 
 The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-seconds in all (1316 s on two cores). Twenty-nine locked, in 13 to 29 windows and 57 to 146 CPU-seconds each (86 s on average). Their worst interval error is 164.6 ps (sample 3) and their largest lock offset is 39.5 ps early (sample 29). Sample 9 did not lock in 24 windows. Its search stepped tapn7 from -9 to -31 ps, 2 to 5 ps at a time, while the charge stayed at +60 to +115 aC, so its zero-charge lateness lies near or beyond 40 ps early, where the target rule no longer uses the charge. The last step, to the -74 ps of a charge line through the last windows, left tapn7 at -96 ps when the windows ran out.
+
+Most of the windows of the slower samples go to a drift that the settling ratio does not describe. In samples 12 and 17, tapn7 kept moving by about 1 ps a window beyond what the control steps account for, for six windows and more after a large step, and the search followed it in steps of 2 to 5 ps.
 
 The share of 20 CPU-seconds a sample (40 at most) is not reached. At 2.8 CPU-seconds a window and 4.7 s to read the deck, it allows about five windows for both duties, while the line needs three windows from power-up and two for every control it is read at.
