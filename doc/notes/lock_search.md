@@ -57,7 +57,7 @@ The runs below are `signoff sim signoff/haytap.toml phase_spacing` on 22 Dec 202
 | fast_hot, before | 22 + 6 | 94 s | 91.9 | -6.7 |
 | fast_hot | 11 + 8 | 82 s | 100.5 | -5.2 |
 
-The nominal runs used `--samples 0 --out build/runs/ps.CORNER`. At tt the worst interval moved by 3.3 ps and the lock offset by 2.4 ps. The worst interval is the wrap from tap7 to tapn0, and it follows any lateness that is still settling when the intervals are read (the last two tt windows at 49.8 % read -12.8 and -10.9 ps). At fast_hot the wrap came out 9 ps shorter than before for the same reason: the earlier search read it after 22 windows, and this one after 11 with the line still moving by 3 ps a window. The signed offset at slow_cold changed sign because the charge near lock there is within the scatter of a window (about 30 aC, or 3 to 7 ps of lateness).
+The nominal runs used `--samples 0 --out build/runs/ps.CORNER`. At tt the worst interval moved by 3.3 ps and the lock offset by 2.4 ps. The worst interval is the wrap from tap7 to tapn0, and it follows any lateness that is still settling when the intervals are read (the last two tt windows at 49.8 % read -12.8 and -10.9 ps). At fast_hot the wrap came out 9 ps shorter than before for the same reason: the earlier search read it after 22 windows, and this one after 11 with the line still moving by 3 ps a window. At slow_cold the earlier search gave +10.4 ps at 49.8 % and -10.7 ps at 50.2 %, against +12.4 and +14.6 ps now, so the zero-charge lateness there is uncertain by about 10 ps with either search.
 
 The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-seconds in all (1316 s on two cores). Twenty-nine locked, in 13 to 29 windows and 57 to 146 CPU-seconds each (86 s on average). Their worst interval error is 164.6 ps (sample 3) and their largest lock offset is 39.5 ps early (sample 29). Sample 9 did not lock in 24 windows. Its search stepped tapn7 from -9 to -31 ps, 2 to 5 ps at a time, while the charge stayed at +60 to +115 aC, so its zero-charge lateness lies near or beyond 40 ps early, where the target rule no longer uses the charge. The last step, to the -74 ps of a charge line through the last windows, left tapn7 at -96 ps when the windows ran out.
 
