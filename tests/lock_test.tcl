@@ -212,7 +212,7 @@ test lock-settle-no-zero "a pump that always charges ends the search with an err
 } -cleanup {
     set lock::runner $runner_saved
     set model::lateness_floor 0
-} -returnCodes error -match glob -result {no lock in 24 windows*}
+} -returnCodes error -match glob -result {no lock in 40 windows*}
 
 proc fake_simulator {args} {
     set script [file join $::root tests cases lock_simulator.tcl]
@@ -373,7 +373,7 @@ test lock-locked-pair-late "a late tapn7 gives a positive offset" -body {
 
 test lock-locked-pair-no-lock "a charge that never changes ends the search with an error" -body {
     locked_pair_case charge_p=1e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1188e-08
-} -returnCodes error -match glob -result {no lock in 24 windows*}
+} -returnCodes error -match glob -result {no lock in 40 windows*}
 
 test lock-locked-pair-unread "a window with no tapn7 edge is an error" -body {
     locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08
@@ -387,3 +387,66 @@ test lock-cpu-known "the simulator's CPU time is a number of seconds" -setup {
 } -cleanup {
     lock::stop $channel
 } -result 1
+
+test lock-target-far-away "far from lock a charge that points away from ref takes the gain" -body {
+    list [format %.1f [expr {[lock::target -60e-12 36e-18] * 1e12}]] \
+        [format %.1f [expr {[lock::target 60e-12 -40e-18] * 1e12}]] [lock::target -400e-12 -1e-15]
+} -result {-64.0 70.0 0.0}
+
+test lock-bracket-known "a zero between quiet windows on either side, by a straight line" -body {
+    format %.1f [expr {[lock::bracket_target {-80e-12 -200e-18} {-30e-12 50e-18}] * 1e12}]
+} -result -40.0
+
+test lock-bracket-none "windows on one side, or out of order, bracket nothing" -body {
+    list [lock::bracket_target {} {-30e-12 50e-18}] [lock::bracket_target {-80e-12 -200e-18} {}] \
+        [lock::bracket_target {-20e-12 -200e-18} {-30e-12 50e-18}] \
+        [lock::bracket_target {-80e-12 200e-18} {-30e-12 50e-18}]
+} -result {{} {} {} {}}
+
+test lock-bracket-garbled "a garbled window is an error" -body {
+    lock::bracket_target {-80e-12 x} {-30e-12 50e-18}
+} -returnCodes error -match glob -result {window value is not a number*}
+
+test lock-bound-inside "a target inside the bracket stands, one outside goes to its line" -body {
+    set early {-80e-12 -200e-18}
+    set late {-30e-12 50e-18}
+    list [format %.1f [expr {[lock::bound_target -50e-12 -30e-12 $early $late 1 0] * 1e12}]] \
+        [format %.1f [expr {[lock::bound_target -20e-12 -30e-12 $early $late 1 0] * 1e12}]] \
+        [format %.1f [expr {[lock::bound_target -90e-12 -30e-12 $early $late 1 0] * 1e12}]]
+} -result {-50.0 -40.0 -40.0}
+
+test lock-bound-probe "with no bracket the target is at least a probe past the settled lateness" -body {
+    list [format %.1f [expr {[lock::bound_target -25e-12 -20e-12 {} {-20e-12 80e-18} 1 20e-12] * 1e12}]] \
+        [format %.1f [expr {[lock::bound_target -50e-12 -20e-12 {} {-20e-12 80e-18} 1 20e-12] * 1e12}]] \
+        [format %.1f [expr {[lock::bound_target 15e-12 10e-12 {10e-12 -80e-18} {} -1 20e-12] * 1e12}]] \
+        [format %.1f [expr {[lock::bound_target -25e-12 -20e-12 {} {-20e-12 80e-18} 1 0] * 1e12}]]
+} -result {-40.0 -50.0 30.0 -25.0}
+
+# the model loop started with tapn7 10 ps early of ref, its zero charge far on either side
+proc far_case {lock_lateness args} {
+    set saved [lmap name {lock_lateness charge_gain early_gain} {set model::$name}]
+    set model::lock_lateness $lock_lateness
+    foreach {name value} $args {set model::$name $value}
+    set runner_saved $lock::runner
+    set lock::runner model::window
+    set start [expr {$model::lock_control + (-10e-12 - $lock_lateness) / $model::lateness_slope}]
+    set code [catch {lock::settle {} [model::state $start -40e-12]} state]
+    set lock::runner $runner_saved
+    foreach name {lock_lateness charge_gain early_gain} value $saved {set model::$name $value}
+    if {$code} {return -code error $state}
+    lassign [dict get $state estimate] control settled offset
+    return [list [format %.0f [expr {$offset * 1e11}]] [expr {abs($offset - $lock_lateness) < $lock::resolution}] \
+        [expr {abs($control - $model::lock_control) < 0.3e-3}]]
+}
+
+test lock-settle-far-late "a zero charge 70 ps late is found and returned" -body {
+    far_case 70e-12
+} -result {7 1 1}
+
+test lock-settle-far-early "a zero charge 70 ps early is found and returned" -body {
+    far_case -70e-12
+} -result {-7 1 1}
+
+test lock-settle-far-weak "the same with a pump half as strong as its gain estimate" -body {
+    list [far_case 70e-12 charge_gain 4e-6 early_gain 1.5e-6] [far_case -70e-12 charge_gain 4e-6 early_gain 1.5e-6]
+} -result {{7 1 1} {-7 1 1}}

@@ -25,10 +25,26 @@ namespace eval lock {
     # pump charge per second of tapn7 lateness near lock, late and early, from the tt windows
     variable late_gain 9e-6
     variable early_gain 4e-6
-    variable far 40e-12
 
-    # the least spread of tapn7 lateness over the last four windows that a fitted charge line needs
+    # Beyond this lateness the early gain is poor (the charge grows faster), so a charge that
+    # points to ref gives ref as the target. Beyond the reach the charge is not used at all
+    # and the target is ref.
+    variable far 40e-12
+    variable reach 300e-12
+
+    # Where three controls in a row leave the charge on one side by more than twice the
+    # resolution, the gain is wrong there and the target is put at least a probe past the
+    # settled lateness, doubling with every further control up to the largest probe, until a
+    # window of the other sign brackets the zero.
+    variable probe 10e-12
+    variable largest_probe 80e-12
+
+    # The least spread of tapn7 lateness over the last four windows that a fitted charge line
+    # needs, and the least charge per second of lateness it may have. A line flatter than a
+    # quarter of the early gain comes from a moving line or a bump in the charge and can put
+    # its zero hundreds of ps away.
     variable spread 2e-12
+    variable least_gain 1e-6
 
     # Settling ratio of a period at each corner, from power-up windows 2 to 4 of the nominal
     # sample (0.474, 0.42 and 0.50). With a known ratio the settled lateness at power-up is
@@ -36,8 +52,8 @@ namespace eval lock {
     # first window settles faster than the rest and is never used.
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
-    # the most windows one duty may take
-    variable most_windows 24
+    # the most windows one duty may take (29 at most in the 30 tt samples)
+    variable most_windows 40
 
     # A control step worth less than this much tapn7 movement ends the search, once the last
     # window is this close to its settled value. The charge lags a moving line by about a
@@ -142,28 +158,63 @@ proc lock::secant_slope {control_a value_a control_b value_b} {
 
 # Lateness of zero pump charge, from one window's lateness and charge. The pump's charge
 # per ps of lateness is about twice as large with tapn7 late as with it early, and larger
-# again beyond some 40 ps early, so far from lock the target is ref itself.
+# again beyond some 40 ps early, so there a charge toward ref gives ref itself.
 proc lock::target {lateness charge} {
     variable far
+    variable reach
     variable late_gain
     variable early_gain
     foreach value [list $lateness $charge] {number $value "window value"}
-    if {abs($lateness) > $far} {return 0.0}
+    if {abs($lateness) > $reach} {return 0.0}
+    if {abs($lateness) > $far && $lateness * $charge > 0} {return 0.0}
     set gain [expr {$charge > 0 ? $late_gain : $early_gain}]
     return [expr {$lateness - $charge / $gain}]
 }
 
+# Zero of the charge between the latest quiet windows on either side, each {lateness charge},
+# by a straight line through them: the early side has negative charge and lies earlier.
+# Returns nothing when the two do not bracket a zero.
+proc lock::bracket_target {early late} {
+    if {![llength $early] || ![llength $late]} return
+    lassign $early early_lateness early_charge
+    lassign $late late_lateness late_charge
+    foreach value [list {*}$early {*}$late] {number $value "window value"}
+    if {$early_charge >= 0 || $late_charge <= 0 || $early_lateness >= $late_lateness} return
+    return [expr {$early_lateness - $early_charge * ($late_lateness - $early_lateness) / ($late_charge - $early_charge)}]
+}
+
+# The target held inside a bracket of the zero, or pushed at least a probe past the settled
+# lateness on the charge's side while no bracket is known
+proc lock::bound_target {target settled early late sign probe} {
+    foreach value [list $target $settled $sign $probe] {number $value "target input"}
+    set inside [bracket_target $early $late]
+    if {$inside ne ""} {
+        if {$target <= [lindex $early 0] || $target >= [lindex $late 0]} {return $inside}
+        return $target
+    }
+    if {$probe > 0} {
+        if {$sign > 0} {return [expr {min($target, $settled - $probe)}]}
+        return [expr {max($target, $settled + $probe)}]
+    }
+    return $target
+}
+
 # Lateness of zero charge from a straight line through the last windows near lock, each
 # {lateness charge}: the pump's charge per ps differs by more than three to one between the
-# corners and the sides of lock, so a fixed gain sends the steps back and forth. Returns
-# nothing when the windows do not spread by the given lateness or give no rising line.
+# corners and the sides of lock, so a fixed gain sends the steps back and forth. Near lock
+# means within 40 ps of ref, or of the last window when that lies farther out. Returns
+# nothing when the windows do not spread by the given lateness or give no line rising by
+# the least gain.
 proc lock::fitted_target {windows spread} {
     variable far
+    variable least_gain
     set near {}
+    set centre [lindex $windows end 0]
+    if {abs($centre) <= $far} {set centre 0.0}
     foreach window [lrange $windows end-3 end] {
         lassign $window lateness charge
         foreach value [list $lateness $charge] {number $value "window value"}
-        if {abs($lateness) <= $far} {lappend near [list $lateness $charge]}
+        if {abs($lateness - $centre) <= $far} {lappend near [list $lateness $charge]}
     }
     if {[llength $near] < 2} return
     set count [llength $near]
@@ -176,7 +227,7 @@ proc lock::fitted_target {windows spread} {
         set across [expr {$across + ($lateness - $mean_lateness) * ($charge - $mean_charge)}]
         set square [expr {$square + ($lateness - $mean_lateness) ** 2}]
     }
-    if {sqrt($square / $count) < $spread || $across <= 0} return
+    if {sqrt($square / $count) < $spread || $across < $least_gain * $square} return
     return [expr {$mean_lateness - $mean_charge * $square / $across}]
 }
 
@@ -371,25 +422,64 @@ proc lock::update_slope {stateName} {
 # Settled estimate at a control from its last two windows. The target is the mean over the
 # quiet windows at this control, as the charge of one window scatters by a few ps of
 # lateness; a window still moving keeps the target of the last quiet ones, and a charge
-# line through the last windows near lock replaces both.
+# line through the last windows near lock replaces both. Quiet windows on either side of
+# the zero bound the target.
 proc lock::observe {stateName control before after fresh} {
     variable still
     variable spread
+    variable resolution
+    variable reach
+    variable late_gain
+    variable early_gain
+    variable probe
+    variable largest_probe
     upvar 1 $stateName state
+    foreach key {early late side} {
+        if {![dict exists $state $key]} {dict set state $key {}}
+    }
     set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
     if {$fresh} {dict set state quiet {}}
     dict lappend state windows $after
     set target [target {*}$after]
-    if {abs([lindex $after 0] - $settled) < $still} {
+    lassign $after lateness charge
+    set resting [expr {abs($lateness - $settled) < $still}]
+    if {$resting} {
         dict lappend state quiet $target
         set quiet [dict get $state quiet]
         set target [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
         dict set state trusted $target
+
+        # controls in a row whose quiet windows leave the charge on one side
+        set sign [expr {$charge > 0 ? 1 : -1}]
+        dict set state [expr {$sign > 0 ? "late" : "early"}] $after
+        set side [dict get $state side]
+        if {[lindex $side 0] != $sign} {set side [list $sign]}
+        if {[lsearch -exact -real [lrange $side 1 end] $control] < 0} {lappend side $control}
+        dict set state side $side
     } elseif {[dict exists $state trusted]} {
         set target [dict get $state trusted]
     }
     set fitted [fitted_target [dict get $state windows] $spread]
     if {$fitted ne ""} {set target $fitted}
+
+    # probe past a charge that stays on one side
+    set side [dict get $state side]
+    set least 0.0
+    if {$resting && [llength $side] > 3 && ($charge > 0) == ([lindex $side 0] > 0)} {
+        set last_charge [lindex [dict get $state [expr {[lindex $side 0] > 0 ? "late" : "early"}]] 1]
+        set gain [expr {$last_charge > 0 ? $late_gain : $early_gain}]
+        if {abs($last_charge) / $gain > 2 * $resolution} {
+            set least [expr {min($largest_probe, $probe * 2 ** ([llength $side] - 4))}]
+        }
+    }
+    if {[llength $side]} {
+        set target [bound_target $target $settled [dict get $state early] [dict get $state late] \
+            [lindex $side 0] $least]
+    }
+
+    # A target beyond the reach is held at its edge, and the search cannot end there
+    dict set state beyond [expr {abs($target) >= $reach}]
+    set target [expr {max(-$reach, min($reach, $target))}]
     dict set state last $after
     dict set state estimate [list $control $settled $target]
     dict set state exact 1
@@ -400,7 +490,7 @@ proc lock::observe {stateName control before after fresh} {
 # step would move tapn7 by less than the resolution. Each new control is held for two
 # windows, and an estimate not yet taken from two windows at its control gets one more.
 proc lock::settle {channel state} {
-    variable far
+    variable reach
     variable still
     variable resolution
     variable range
@@ -409,10 +499,11 @@ proc lock::settle {channel state} {
         lassign [dict get $state estimate] control settled target
         lassign [next_move $settled $target [dict get $state lateness_slope]] move change
 
-        # The search ends only on a settled window near lock: a target of ref alone says
+        # The search ends only on a settled window within reach: a target of ref alone says
         # nothing of the charge, and the charge lags the lateness while the line moves.
         set last [lindex [dict get $state last] 0]
-        set quiet [expr {abs($last - $settled) < $still && abs($last) <= $far}]
+        set quiet [expr {abs($last - $settled) < $still && abs($last) <= $reach}]
+        if {[dict exists $state beyond] && [dict get $state beyond]} {set quiet 0}
         if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
             return $state
         }
