@@ -52,7 +52,7 @@ namespace eval lock {
     # first window settles faster than the rest and is never used.
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
-    # the most windows one duty may take (29 at most in the 30 tt samples)
+    # the most windows one duty may take (22 at most in the 30 tt samples)
     variable most_windows 40
 
     # A control step worth less than this much tapn7 movement ends the search, once the last

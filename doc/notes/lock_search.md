@@ -17,9 +17,11 @@ The search is one held run from power-up at a start control near the nominal loc
 
 - The settling ratio of a period is fixed for each known corner (0.47 at tt, 0.42 at slow_cold, 0.50 at fast_hot), from power-up windows 2 to 4 of the nominal sample. The settled lateness at power-up is then taken from windows 2 and 3. At any other corner the ratio is measured over windows 2 to 4 as before. The first window settles faster than the rest and is never used.
 - Each new control is held for two windows, and the settled lateness is extrapolated from them with that ratio.
-- The target is the lateness of zero charge, taken from the last window's lateness and charge with the late or early gain, or from a charge line through the last four windows near lock once they spread by 2 ps. Beyond 40 ps from ref the target is ref itself. While a window is still more than 5 ps from its settled value, the target of the last quiet window is kept.
+- The target is the lateness of zero charge, taken from the last window's lateness and charge with the late or early gain, or from a charge line through the last four windows near lock once they spread by 2 ps. Near lock means within 40 ps of ref, or within 40 ps of the last window when that lies farther out, and a line that rises by less than 1 aC per ps is not used. While a window is still more than 5 ps from its settled value, the target of the last quiet window is kept.
+- Beyond 40 ps from ref a charge that points back to ref gives ref as the target, because the early gain is poor there. A charge that points away from ref is followed out to 300 ps, and beyond 300 ps the target is ref.
+- The latest quiet windows with positive and with negative charge bracket the zero. A target outside the bracket is replaced by the zero of a straight line through its two ends. Until both sides are seen, a charge that stays on one side for three controls, and is worth more than 6 ps at the assumed gain, puts the target at least 10 ps past the settled lateness, doubling with each further control up to 80 ps.
 - The control steps by the settled lateness against the target, using a slope of -13 ps per mV that a secant replaces once a step moves tapn7 by 20 ps or more.
-- The search ends when the next step would move tapn7 by less than 3 ps and the last window is within 5 ps of its settled value. A duty that needs more than 24 windows, or a control beyond ±0.6 V, ends the bench with an error. The transient stops at 1 us, so a missed stop cannot run on.
+- The search ends when the next step would move tapn7 by less than 3 ps and the last window is within 5 ps of its settled value and of ref by 300 ps or less. A duty that needs more than 40 windows, or a control beyond ±0.6 V, ends the bench with an error. The transient stops at 1 us, past the 83 windows of two full duties, so a missed stop cannot run on.
 - The second duty starts with a control step that puts tapn7 back where the first duty left it. tapn7's rise follows the ref_clk fall through the line, so the change of high time (40 ps from 49.8 % to 50.2 %) moves it at once, and the step is that change over the lateness slope. The zero-charge lateness of the first duty is the starting target, and the first duty's windows stay in the charge line, since the pump does not see the duty.
 - The duty goes into alter with the supply as a number and is read back with `print`. A pulse that did not change is an error.
 
@@ -44,6 +46,8 @@ A window of one period at the 20 ps maximum step costs 2.8 CPU-seconds on a ligh
 
 In the window nearest lock (tapn7 6 ps early) the charge differs by 28 aC between 10 ps and 20 ps steps, which is 3 to 7 ps of zero-charge lateness, so the step cannot be raised without moving the lock offset by more than that. ngspice fixes the maximum step when the transient starts, and a held run cannot be read at a finer step in some windows than in others.
 
+Fine steps can also be forced only where they matter, by a dummy PWL source (into 1 kΩ) whose corners lie every 20 ps from 1.0 to 2.6 ns after each period's start, around the ref rise (1.32 ns) and the tapn7 rise and pump pulse that follow it. This does not pay. With a 100 ps maximum step the same tt copy took 33.8 CPU-seconds against 28.6 s for the plain 20 ps run, both run side by side under a load of about 5 (22 Dec 2026), which is 6.0 s a window against 5.1 s. Its lateness was 9.1 to 9.6 ps late of the reference in windows 2 to 4 and its charge 27 to 49 aC off. A 50 ps maximum step with the same source took 19.7 s against 18.8 s for the 100 ps one in an earlier pair, with the lateness 2.3 to 3.7 ps off and the charge up to 95 aC off. ngspice restarts the integration at first order at every breakpoint and cuts the step after it, so the dense corners cost more points than the coarse step saves, and the coarse steps between them still move the delay of the line. The search keeps the plain 20 ps step.
+
 ## Figures
 
 The runs below are `signoff sim signoff/haytap.toml phase_spacing` on 22 Dec 2026 with the extracted dll_core and the schematics of ref_buf, pfd and charge_pump, under a machine load of about 4 to 8. CPU is the simulator's own user and system time as the bench prints it, and the search before the fixed ratios is given for comparison (its CPU includes about 2 s of the sign-off command).
@@ -64,3 +68,25 @@ The 30 mismatch samples at tt (`--out build/runs/ps.tt30 -j 2`) took 2570 CPU-se
 Most of the windows of the slower samples go to a drift that the settling ratio does not describe. In samples 12 and 17, tapn7 kept moving by about 1 ps a window beyond what the control steps account for, for six windows and more after a large step, and the search followed it in steps of 2 to 5 ps.
 
 The share of 20 CPU-seconds a sample (40 at most) is not reached. At 2.8 CPU-seconds a window and 4.7 s to read the deck, it allows about five windows for both duties, while the line needs three windows from power-up and two for every control it is read at.
+
+## Zero charge far from ref
+
+Sample 9 of the tt run above has its zero-charge lateness near 40 ps early, and its charge between 1 and 25 ps early is nearly flat (+70 to +115 aC), so neither the gain nor a charge line gave a useful step. The search now follows the charge out to 300 ps, brackets its zero between quiet windows of both signs and probes past a charge that stays on one side (see Fix). A lock offset beyond the 40 ps limit is therefore reported as a figure, and only a duty that exhausts its 40 windows, or a zero beyond 300 ps, stops the bench. With a stand-in loop whose zero charge lies 70 ps late or 70 ps early, also with a pump half as strong as the gains assume, the search returns the zero within 3 ps.
+
+A line through windows that rise by less than 1 aC per ps is no longer used. In sample 9 the four windows from 6 to 25 ps early gave such a line, with its zero at -526 ps.
+
+The 30 mismatch samples at tt were run again with `signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/ps2.tt30 -j 2` (22 Dec 2026, extracted dll_core, schematics of ref_buf, pfd and charge_pump, machine load about 5). All 30 locked.
+
+| figure | ps2.tt30 | ps.tt30 |
+|---|---|---|
+| samples locked | 30 | 29 |
+| windows of a duty, largest | 22 (sample 9, 49.8 %) | 24, not locked (sample 9) |
+| windows of a sample | 13 to 28 | 13 to 29 |
+| simulator CPU, all samples | 2847 s | 2570 s |
+| simulator CPU of a sample | 52 to 136 s, 95 s on average | 57 to 146 s, 86 s on average |
+| worst_error_ps, largest | 164.6 (sample 3) | 164.6 (sample 3) |
+| lock_offset_ps, largest | 41.55 (sample 9, early) | 39.5 (sample 29, early) |
+
+The lock_offset row is missed at two samples, 9 (41.6 ps early at 50.2 %, 39.1 ps at 49.8 %) and 29 (40.9 ps early), and the phase_spacing row is met at all 30. Twenty-two samples take the same windows as before, sample 18 with a final target 0.7 ps away. Samples 7, 13, 17, 24, 29 and 30 take another path from their eleventh window or later, and their offsets moved by 0.1 to 4.4 ps (sample 24 from 19.6 to 24.0 ps early), which is the uncertainty of the search at those samples. The CPU moved with the machine's load: sample 16 took the same 21 windows in both runs and 92 s before against 132 s now.
+
+The nominal samples gave the same figures as before at tt (100.5 ps, 9.95 ps early, `--out build/runs/ps2.tt`) and slow_cold (147.0 ps, 14.65 ps late, 11 + 4 windows, 83.5 s, `--out build/runs/ps2.slow_cold`). At fast_hot the second duty took the same 8 windows to another end, 6.07 ps early against 5.17 ps, with the worst interval at 100.5 ps (110.1 s, `--out build/runs/ps2.fast_hot`).
