@@ -71,7 +71,7 @@ The share of 20 CPU-seconds a sample (40 at most) is not reached. At 2.8 CPU-sec
 
 ## Zero charge far from ref
 
-Sample 9 of the tt run above has its zero-charge lateness near 40 ps early, and its charge between 1 and 25 ps early is nearly flat (+70 to +115 aC), so neither the gain nor a charge line gave a useful step. The search now follows the charge out to 300 ps, brackets its zero between quiet windows of both signs and probes past a charge that stays on one side (see Fix). A lock offset beyond the 40 ps limit is therefore reported as a figure, and only a duty that exhausts its 40 windows, or a zero beyond 300 ps, stops the bench. With a stand-in loop whose zero charge lies 70 ps late or 70 ps early, also with a pump half as strong as the gains assume, the search returns the zero within 3 ps.
+Sample 9 of the tt run above has its zero-charge lateness near 40 ps early, and its charge between 1 and 25 ps early is nearly flat (+70 to +115 aC), so neither the gain nor a charge line gave a useful step. The search now follows the charge out to 300 ps, brackets its zero between quiet windows of both signs and probes past a charge that stays on one side (see Fix). A lock offset beyond the 40 ps limit is therefore reported as a figure, and only a duty that exhausts its 40 windows, or a zero beyond 300 ps, stops the bench. With a stand-in loop whose zero charge lies 70 ps late or 70 ps early, also with a pump half as strong as the gains assume, the search returns the zero within 3 ps. With a pump four times weaker than assumed it ends about 12 ps short of a zero 70 ps away, because the remaining charge (12 aC) is worth less than the 3 ps resolution at the assumed gain and the windows then spread too little for a charge line.
 
 A line through windows that rise by less than 1 aC per ps is no longer used. In sample 9 the four windows from 6 to 25 ps early gave such a line, with its zero at -526 ps.
 
