@@ -30,9 +30,8 @@ lappend loads ".save [join [lmap tap $taps {format v(%s) $tap}]]"
 
 set spacings {}
 
-# the sixteen intervals in the last window of the held run
+# the sixteen intervals launched by the ref rise of the last two windows at the locked control
 proc spacing {channel duty control offset reference} {
-    lock::extend $channel
     set names edge_ref
     set times [list $reference]
     set text ""
@@ -54,6 +53,7 @@ if {[catch {lock::search $channel $duties spacing} results]} {
     puts stderr $results
     exit 1
 }
+puts [format "simulator cpu: %.1f s" [lock::cpu_seconds $channel]]
 lock::stop $channel
 
 lassign [lock::worst_offset [lmap result $results {lindex $result 2}]] magnitude signed

@@ -3,24 +3,70 @@ source [file join [file dirname [file normalize [info script]]] phase.tcl]
 namespace eval lock {
     variable period 10e-9
     variable common_fraction [expr {5.0 / 9}]
-    variable bracket 0.6
-    variable coarse_steps 6
-    variable fine_steps 6
 
-    # settling in periods from power-up, after a duty change and after a control step;
-    # the line's bias nodes settle with about 16 ns and more slowly from power-up
-    # The held run steps at 20 ps at most: at 50 ps the charge of a period scattered by
-    # about 0.15 fC (13 ps of tapn7) from one period to the next.
-    variable first_periods 8
-    variable duty_periods 5
-    variable step_periods 3
+    # held run settings
+    # The step is held at 20 ps: at 50 ps the charge of a period scattered by about 0.15 fC
+    # (13 ps of tapn7) from one period to the next.
+    variable step 20e-12
+    variable tolerance 1e-3
 
-    # a control step worth less than this much tapn7 movement ends the search
-    variable resolution 2e-12
+    # The charge of a window is taken from 2 ns past its start, after the filter capacitors
+    # have taken the charge of a control step (about 1 fC per mV through the sense sources).
+    variable skip 2e-9
+
+    # start controls near the nominal lock of each corner; others start from the middle
+    variable starts {tt -0.07 slow_cold 0.0 fast_hot -0.13}
+    variable range 0.6
+    variable largest_move 0.15
+
+    # tapn7 lateness per volt, a first guess that secants replace
+    variable lateness_slope -13e-9
+
+    # pump charge per second of tapn7 lateness near lock, late and early, from the tt windows
+    variable late_gain 9e-6
+    variable early_gain 4e-6
+
+    # Beyond this lateness the early gain is poor (the charge grows faster), so a charge that
+    # points to ref gives ref as the target. Beyond the reach the charge is not used at all
+    # and the target is ref.
+    variable far 40e-12
+    variable reach 300e-12
+
+    # Where three controls in a row leave the charge on one side by more than twice the
+    # resolution, the gain is wrong there and the target is put at least a probe past the
+    # settled lateness, doubling with every further control up to the largest probe, until a
+    # window of the other sign brackets the zero.
+    variable probe 10e-12
+    variable largest_probe 80e-12
+
+    # The least spread of tapn7 lateness over the last four windows that a fitted charge line
+    # needs, and the least charge per second of lateness it may have. A line flatter than a
+    # quarter of the early gain comes from a moving line or a bump in the charge and can put
+    # its zero hundreds of ps away.
+    variable spread 2e-12
+    variable least_gain 1e-6
+
+    # Settling ratio of a period at each corner, from power-up windows 2 to 4 of the nominal
+    # sample (0.474, 0.42 and 0.50). With a known ratio the settled lateness at power-up is
+    # taken from windows 2 and 3, otherwise the ratio is measured over windows 2 to 4. The
+    # first window settles faster than the rest and is never used.
+    variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
+
+    # the most windows one duty may take (22 at most in the 30 tt samples)
+    variable most_windows 40
+
+    # A control step worth less than this much tapn7 movement ends the search, once the last
+    # window is this close to its settled value. The charge lags a moving line by about a
+    # window, which puts some 2 ps on the zero-charge lateness when the line moves by 5 ps.
+    variable resolution 3e-12
+    variable still 5e-12
 
     # end of the held run so far, and whether it has started
     variable clock_time 0
     variable running 0
+
+    # the command that runs one window; the tests put a model of the loop in its place
+    variable runner lock::window
 }
 
 proc lock::number {value what} {
@@ -31,31 +77,169 @@ proc lock::number {value what} {
 }
 
 # ref_clk pulse with the given duty, first rise at 1 ns
-proc lock::clock_wave {duty} {
+proc lock::clock_wave {duty {level {{vdd}}}} {
     variable period
     number $duty duty
     if {$duty <= 0 || $duty >= 1} {error "duty out of range: $duty"}
     set high [expr {$duty * $period * 1e9 - 0.1}]
-    return [format {0 {vdd} 1n 100p 100p %.4gn %.4gn} $high [expr {$period * 1e9}]]
+    return [format {0 %s 1n 100p 100p %.4gn %.4gn} $level $high [expr {$period * 1e9}]]
 }
 
-# charge from two control points to the control of zero charge, on their straight line
-proc lock::secant {control_a charge_a control_b charge_b} {
-    foreach value [list $control_a $charge_a $control_b $charge_b] {number $value "secant point"}
-    if {$charge_a == $charge_b} {
-        error "equal charges $charge_a at $control_a and $control_b V: no slope"
+# The duty of ref_clk in the running deck, read back: alter ignores a vector that holds a
+# parameter expression such as {vdd} without a word, so the level goes in as a number.
+proc lock::set_duty {channel duty level} {
+    variable period
+    number $level level
+    ask $channel "alter @vclock\[pulse\] = \[ [clock_wave $duty $level] \]"
+    set text [ask $channel "print @vclock\[pulse\]"]
+    if {![regexp {=\s*\(([^)]*)\)} $text -> values] || [llength $values] != 7} {
+        error "no ref_clk pulse read back: [string trim $text]"
     }
-    return [expr {$control_b - $charge_b * ($control_b - $control_a) / ($charge_b - $charge_a)}]
+    foreach value $values {number $value "ref_clk pulse value"}
+    set high [expr {[format %.4g [expr {$duty * $period * 1e9 - 0.1}]] * 1e-9}]
+    if {abs([lindex $values 5] - $high) > 1e-13 || abs([lindex $values 1] - $level) > 1e-6} {
+        error "ref_clk pulse not altered: $values"
+    }
 }
 
-# zero of the tapn7 lateness by regula falsi on a bracket; late_a > 0 > late_b
-proc lock::falsi {low late_low high late_high} {
-    foreach value [list $low $late_low $high $late_high] {number $value "bracket point"}
-    if {$late_low <= 0 || $late_high >= 0} {
-        error [format "control range does not bracket lock: %.0f ps at %.3f V, %.0f ps at %.3f V" \
-            [expr {$late_low * 1e12}] $low [expr {$late_high * 1e12}] $high]
+proc lock::start_control {corner} {
+    variable starts
+    if {[dict exists $starts $corner]} {return [dict get $starts $corner]}
+    return 0.0
+}
+
+proc lock::corner_ratio {corner} {
+    variable ratios
+    if {[dict exists $ratios $corner]} {return [dict get $ratios $corner]}
+    return ""
+}
+
+# Control step that puts tapn7 back where it was after a change of ref_clk duty: tapn7's rise
+# follows the ref_clk fall through the line, so it moves by the change of high time.
+proc lock::duty_move {from to lateness_slope} {
+    variable period
+    foreach value [list $from $to $lateness_slope] {number $value "duty step input"}
+    if {$lateness_slope >= 0} {error "lateness slope $lateness_slope s/V does not fall with the control"}
+    return [expr {-($to - $from) * $period / $lateness_slope}]
+}
+
+# The pair as the column sees it, from the held difference and the common mode
+proc lock::control_pair {control level} {
+    variable common_fraction
+    number $control control
+    number $level level
+    set common [expr {$level * $common_fraction}]
+    return [list [expr {$common + $control / 2.0}] [expr {$common - $control / 2.0}]]
+}
+
+# Settling ratio of one period from three windows at one control. The held line settles
+# as one pole, about 0.46 a period at tt.
+proc lock::ratio {first second third} {
+    foreach value [list $first $second $third] {number $value "settling value"}
+    if {$second == $first} {error "no settling seen: $first, $second, $third"}
+    set ratio [expr {double($third - $second) / ($second - $first)}]
+    if {$ratio <= 0 || $ratio >= 0.9} {
+        error [format "power-up does not settle as one pole: %.4g, %.4g, %.4g" $first $second $third]
     }
-    return [expr {$low - $late_low * ($high - $low) / ($late_high - $late_low)}]
+    return $ratio
+}
+
+# settled value from two windows at one control
+proc lock::settled {before after ratio} {
+    foreach value [list $before $after $ratio] {number $value "settling value"}
+    return [expr {($after - $ratio * $before) / (1.0 - $ratio)}]
+}
+
+proc lock::secant_slope {control_a value_a control_b value_b} {
+    foreach value [list $control_a $value_a $control_b $value_b] {number $value "secant point"}
+    if {$control_a == $control_b} {error "secant points at one control $control_a V"}
+    return [expr {double($value_b - $value_a) / ($control_b - $control_a)}]
+}
+
+# Lateness of zero pump charge, from one window's lateness and charge. The pump's charge
+# per ps of lateness is about twice as large with tapn7 late as with it early, and larger
+# again beyond some 40 ps early, so there a charge toward ref gives ref itself.
+proc lock::target {lateness charge} {
+    variable far
+    variable reach
+    variable late_gain
+    variable early_gain
+    foreach value [list $lateness $charge] {number $value "window value"}
+    if {abs($lateness) > $reach} {return 0.0}
+    if {abs($lateness) > $far && $lateness * $charge > 0} {return 0.0}
+    set gain [expr {$charge > 0 ? $late_gain : $early_gain}]
+    return [expr {$lateness - $charge / $gain}]
+}
+
+# Zero of the charge between the latest quiet windows on either side, each {lateness charge},
+# by a straight line through them: the early side has negative charge and lies earlier.
+# Returns nothing when the two do not bracket a zero.
+proc lock::bracket_target {early late} {
+    if {![llength $early] || ![llength $late]} return
+    lassign $early early_lateness early_charge
+    lassign $late late_lateness late_charge
+    foreach value [list {*}$early {*}$late] {number $value "window value"}
+    if {$early_charge >= 0 || $late_charge <= 0 || $early_lateness >= $late_lateness} return
+    return [expr {$early_lateness - $early_charge * ($late_lateness - $early_lateness) / ($late_charge - $early_charge)}]
+}
+
+# The target held inside a bracket of the zero, or pushed at least a probe past the settled
+# lateness on the charge's side while no bracket is known
+proc lock::bound_target {target settled early late sign probe} {
+    foreach value [list $target $settled $sign $probe] {number $value "target input"}
+    set inside [bracket_target $early $late]
+    if {$inside ne ""} {
+        if {$target <= [lindex $early 0] || $target >= [lindex $late 0]} {return $inside}
+        return $target
+    }
+    if {$probe > 0} {
+        if {$sign > 0} {return [expr {min($target, $settled - $probe)}]}
+        return [expr {max($target, $settled + $probe)}]
+    }
+    return $target
+}
+
+# Lateness of zero charge from a straight line through the last windows near lock, each
+# {lateness charge}: the pump's charge per ps differs by more than three to one between the
+# corners and the sides of lock, so a fixed gain sends the steps back and forth. Near lock
+# means within 40 ps of ref, or of the last window when that lies farther out. Returns
+# nothing when the windows do not spread by the given lateness or give no line rising by
+# the least gain.
+proc lock::fitted_target {windows spread} {
+    variable far
+    variable least_gain
+    set near {}
+    set centre [lindex $windows end 0]
+    if {abs($centre) <= $far} {set centre 0.0}
+    foreach window [lrange $windows end-3 end] {
+        lassign $window lateness charge
+        foreach value [list $lateness $charge] {number $value "window value"}
+        if {abs($lateness - $centre) <= $far} {lappend near [list $lateness $charge]}
+    }
+    if {[llength $near] < 2} return
+    set count [llength $near]
+    set mean_lateness [expr {[tcl::mathop::+ {*}[lmap window $near {lindex $window 0}]] / $count}]
+    set mean_charge [expr {[tcl::mathop::+ {*}[lmap window $near {lindex $window 1}]] / $count}]
+    set across 0.0
+    set square 0.0
+    foreach window $near {
+        lassign $window lateness charge
+        set across [expr {$across + ($lateness - $mean_lateness) * ($charge - $mean_charge)}]
+        set square [expr {$square + ($lateness - $mean_lateness) ** 2}]
+    }
+    if {sqrt($square / $count) < $spread || $across < $least_gain * $square} return
+    return [expr {$mean_lateness - $mean_charge * $square / $across}]
+}
+
+# control step from a settled lateness to a target, held to the largest move:
+# {move lateness_change}
+proc lock::next_move {settled target lateness_slope} {
+    variable largest_move
+    foreach value [list $settled $target $lateness_slope] {number $value "step input"}
+    if {$lateness_slope >= 0} {error "lateness slope $lateness_slope s/V does not fall with the control"}
+    set move [expr {($target - $settled) / $lateness_slope}]
+    set move [expr {max(-$largest_move, min($largest_move, $move))}]
+    return [list $move [expr {$move * $lateness_slope}]]
 }
 
 # lock offset and control pair of the worse duty: {magnitude signed}
@@ -89,9 +273,10 @@ proc lock::deck {title extra} {
     # The difference is held by a source and the common mode is tied to the level of the
     # pump's own reference, so the CMFB sees no error; the pump's differential charge is
     # the mean of the two sense currents and its common-mode charge goes to rcommon.
+    # The control settles in 0.1 ns, so a step is over well inside the skipped part of a window.
     lappend lines \
         "vcontrol control_source 0 dc 0" \
-        "rcontrol control_source control 1k" \
+        "rcontrol control_source control 100" \
         "ccontrol control 0 1p" \
         "ehold_p vcp mid_p control 0 0.5" \
         "vsense_p mid_p mid 0" \
@@ -129,6 +314,16 @@ proc lock::start {folder name text} {
     return $channel
 }
 
+# CPU seconds of the simulator so far, from its process record
+proc lock::cpu_seconds {channel} {
+    set handle [open /proc/[lindex [pid $channel] end]/stat]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+
+    # utime and stime, fields 14 and 15 of the record, in ticks of 10 ms
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+}
+
 proc lock::stop {channel} {
     catch {puts $channel quit}
     catch {close $channel}
@@ -153,182 +348,268 @@ proc lock::ask {channel command} {
 }
 
 proc lock::apply {channel control} {
-    puts [format "lock: control %.5f V" $control]
     ask $channel "alter vcontrol dc = [number $control control]"
 }
 
-# from power-up: first tapn7 rise, launched by the first falling edge, against the second ref rise
-proc lock::late_by {channel control} {
-    apply $channel $control
-    ask $channel "tran 50p 22n"
-    set text [ask $channel "meas tran arrive when v(tapn7)=\$&half rise=1"]
-    append text [ask $channel "meas tran target when v(ref)=\$&half rise=2"]
-    lassign [phase::figures $text {arrive target}] arrive target
-    return [expr {$arrive - $target}]
-}
-
-# control where the first edge from power-up is on time, and the lateness per volt there
-proc lock::coarse {channel} {
-    variable bracket
-    variable coarse_steps
-    set low [expr {-$bracket}]
-    set high $bracket
-    set late_low [late_by $channel $low]
-    set late_high [late_by $channel $high]
-    set side 0
-    for {set step 0} {$step < $coarse_steps} {incr step} {
-        set middle [falsi $low $late_low $high $late_high]
-        set late [late_by $channel $middle]
-        if {abs($late) < 50e-12} break
-
-        # Illinois step: halve the end that stayed, so the bracket closes from both sides
-        if {$late > 0} {
-            set low $middle
-            set late_low $late
-            if {$side == 1} {set late_high [expr {$late_high / 2}]}
-            set side 1
-        } else {
-            set high $middle
-            set late_high $late
-            if {$side == -1} {set late_low [expr {$late_low / 2}]}
-            set side -1
-        }
-    }
-    set slope [expr {($late_high - $late_low) / ($high - $low)}]
-    return [list $middle $slope]
-}
-
-# Run on by whole periods to the next boundary (6 ns after a ref rise, between pulses)
-# and read the pump's charge and tapn7's lateness over the last period. Only that period
-# runs at the tight tolerance, which the charge needs.
-proc lock::hold {channel periods} {
-    variable period
+# the held run from power-up to the first window's start, 6 ns after a ref_clk rise
+proc lock::begin {channel} {
+    variable step
+    variable tolerance
     variable clock_time
     variable running
-    set settled [format %.6g [expr {$clock_time + ($periods - 1) * $period}]]
-    set clock_time [expr {$clock_time + $periods * $period}]
+    set clock_time 6e-9
+    ask $channel "option reltol=$tolerance"
+    ask $channel "stop when time = $clock_time"
+
+    # the run ends at 1 us, past any search, so that a missed stop cannot run on for hours
+    ask $channel "tran $step 1u 0 $step"
+    set running 1
+}
+
+# Run on by one period, between two pump pulses, and read tapn7's lateness, the pump's
+# charge and the ref rise in it. Returns {lateness charge reference}.
+proc lock::window {channel control} {
+    variable period
+    variable skip
+    variable clock_time
+    variable running
+    if {!$running} {error "the held run has not begun"}
+    set start [format %.6g $clock_time]
+    set clock_time [expr {$clock_time + $period}]
     set end [format %.6g $clock_time]
-    ask $channel "option reltol=1e-3"
-    ask $channel "stop when time = $settled"
-    if {$running} {
-        ask $channel "resume"
-    } else {
-        ask $channel "tran 20p 10u 0 20p"
-        set running 1
-    }
-    ask $channel "option reltol=1e-4"
+    apply $channel $control
     ask $channel "stop when time = $end"
     ask $channel "resume"
-    ask $channel "let pump_current = (i(vsense_p) + i(vsense_n)) / 2"
-    set text [ask $channel "meas tran charge integ pump_current from=$settled to=$end"]
-    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$settled"]
-    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$settled"]
-    lassign [phase::figures $text {charge edge_ref edge_fb}] charge reference feedback
-    puts [format "lock: %s s, %.4g C, tapn7 %.1f ps" $end $charge [expr {($feedback - $reference) * 1e12}]]
-    return [list $charge [expr {$feedback - $reference}] $reference]
+    set from [format %.6g [expr {$start + $skip}]]
+    set text [ask $channel "meas tran charge_p integ i(vsense_p) from=$from to=$end"]
+    append text [ask $channel "meas tran charge_n integ i(vsense_n) from=$from to=$end"]
+    append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$start"]
+    append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$start"]
+    lassign [phase::figures $text {charge_p charge_n edge_ref edge_fb}] positive negative reference feedback
+    set charge [expr {($positive + $negative) / 2}]
+    set lateness [expr {$feedback - $reference}]
+    puts [format "lock: %s s, control %.5f V, %.4g C, tapn7 %.1f ps, cpu %.1f s" \
+        $end $control $charge [expr {$lateness * 1e12}] [cpu_seconds $channel]]
+    return [list $lateness $charge $reference]
 }
 
-# one more period of the held run, for edges that fall after the last window
-proc lock::extend {channel} {
-    variable period
-    variable clock_time
-    set clock_time [expr {$clock_time + $period}]
-    ask $channel "stop when time = [format %.6g $clock_time]"
-    ask $channel "resume"
+# one window of the held run at a control, the ref rises of the last two kept in the state
+proc lock::run_window {channel stateName control} {
+    variable runner
+    upvar 1 $stateName state
+    lassign [{*}$runner $channel $control] lateness charge reference
+    dict set state first_reference [dict get $state reference]
+    dict set state reference $reference
+    dict incr state count
+    return [list $lateness $charge]
 }
 
-# first step of the held search: tapn7 onto ref, by at least a separation worth of time,
-# so that the two points give the charge per volt
-proc lock::first_step {control offset slope separation} {
-    foreach value [list $control $offset $slope $separation] {number $value "step input"}
-    if {$slope == 0} {error "no lateness slope"}
-    set step [expr {-$offset / $slope}]
-    if {abs($step * $slope) < $separation} {
-        set direction [expr {$offset * $slope > 0 ? -1 : 1}]
-        set step [expr {$direction * $separation / abs($slope)}]
-    }
-    return [expr {$control + $step}]
+# Secant lateness slope between the last two settled estimates. A settled estimate can be
+# some ps out while the line is still moving, so only a step of at least 20 ps gives a slope,
+# and the slope is held within a factor of two of the first guess.
+proc lock::update_slope {stateName} {
+    variable lateness_slope
+    upvar 1 $stateName state
+    if {![llength [dict get $state previous]]} return
+    lassign [dict get $state previous] control_a lateness_a
+    lassign [dict get $state estimate] control_b lateness_b
+    if {abs($lateness_b - $lateness_a) < 20e-12} return
+    set slope [secant_slope $control_a $lateness_a $control_b $lateness_b]
+    set slope [expr {max(2 * $lateness_slope, min(0.5 * $lateness_slope, $slope))}]
+    dict set state lateness_slope $slope
 }
 
-# Newton steps on the held run with the charge per volt of the first two points, until
-# a step would move tapn7 by less than the resolution.
-# Returns {control offset ref_edge slope charge_slope}.
-proc lock::fine {channel control slope periods {charge_slope {}}} {
-    variable fine_steps
-    variable step_periods
+# Settled estimate at a control from its last two windows. The target is the mean over the
+# quiet windows at this control, as the charge of one window scatters by a few ps of
+# lateness; a window still moving keeps the target of the last quiet ones, and a charge
+# line through the last windows near lock replaces both. Quiet windows on either side of
+# the zero bound the target.
+proc lock::observe {stateName control before after fresh} {
+    variable still
+    variable spread
     variable resolution
-    apply $channel $control
-    lassign [hold $channel $periods] charge offset reference
-    if {$charge_slope eq ""} {
-        set next [first_step $control $offset $slope 30e-12]
-        apply $channel $next
-        lassign [hold $channel $step_periods] next_charge next_offset reference
-        if {$next_charge == $charge} {error "the pump charge does not move with the control"}
-        set charge_slope [expr {($next_charge - $charge) / ($next - $control)}]
-        set slope [expr {($next_offset - $offset) / ($next - $control)}]
-        set control $next
-        set charge $next_charge
-        set offset $next_offset
+    variable reach
+    variable late_gain
+    variable early_gain
+    variable probe
+    variable largest_probe
+    upvar 1 $stateName state
+    foreach key {early late side} {
+        if {![dict exists $state $key]} {dict set state $key {}}
     }
-    for {set step 0} {$step < $fine_steps} {incr step} {
-        set move [expr {-$charge / $charge_slope}]
-        if {abs($move * $slope) < $resolution} {
-            return [list $control $offset $reference $slope $charge_slope]
+    set settled [settled [lindex $before 0] [lindex $after 0] [dict get $state ratio]]
+    if {$fresh} {dict set state quiet {}}
+    dict lappend state windows $after
+    set target [target {*}$after]
+    lassign $after lateness charge
+    set resting [expr {abs($lateness - $settled) < $still}]
+    if {$resting} {
+        dict lappend state quiet $target
+        set quiet [dict get $state quiet]
+        set target [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
+        dict set state trusted $target
+
+        # controls in a row whose quiet windows leave the charge on one side
+        set sign [expr {$charge > 0 ? 1 : -1}]
+        dict set state [expr {$sign > 0 ? "late" : "early"}] $after
+        set side [dict get $state side]
+        if {[lindex $side 0] != $sign} {set side [list $sign]}
+        if {[lsearch -exact -real [lrange $side 1 end] $control] < 0} {lappend side $control}
+        dict set state side $side
+    } elseif {[dict exists $state trusted]} {
+        set target [dict get $state trusted]
+    }
+    set fitted [fitted_target [dict get $state windows] $spread]
+    if {$fitted ne ""} {set target $fitted}
+
+    # probe past a charge that stays on one side
+    set side [dict get $state side]
+    set least 0.0
+    if {$resting && [llength $side] > 3 && ($charge > 0) == ([lindex $side 0] > 0)} {
+        set last_charge [lindex [dict get $state [expr {[lindex $side 0] > 0 ? "late" : "early"}]] 1]
+        set gain [expr {$last_charge > 0 ? $late_gain : $early_gain}]
+        if {abs($last_charge) / $gain > 2 * $resolution} {
+            set least [expr {min($largest_probe, $probe * 2 ** ([llength $side] - 4))}]
         }
-        set control [expr {$control + $move}]
-        apply $channel $control
-        lassign [hold $channel $step_periods] charge offset reference
     }
-    error [format "no zero of the pump charge after %d steps: %.3g C at %.5f V" $fine_steps $charge $control]
+    if {[llength $side]} {
+        set target [bound_target $target $settled [dict get $state early] [dict get $state late] \
+            [lindex $side 0] $least]
+    }
+
+    # A target beyond the reach is held at its edge, and the search cannot end there
+    dict set state beyond [expr {abs($target) >= $reach}]
+    set target [expr {max(-$reach, min($reach, $target))}]
+    dict set state last $after
+    dict set state estimate [list $control $settled $target]
+    dict set state exact 1
+    update_slope state
 }
 
-proc lock::pair {channel} {
-    variable clock_time
-    set at [format %.6g $clock_time]
-    set text [ask $channel "meas tran pair_p find v(vcp) at=$at"]
-    append text [ask $channel "meas tran pair_n find v(vcn) at=$at"]
-    return [phase::figures $text {pair_p pair_n}]
+# One duty of the search, stepping from the settled estimate at the present control until a
+# step would move tapn7 by less than the resolution. Each new control is held for two
+# windows, and an estimate not yet taken from two windows at its control gets one more.
+proc lock::settle {channel state} {
+    variable reach
+    variable still
+    variable resolution
+    variable range
+    variable most_windows
+    while {1} {
+        lassign [dict get $state estimate] control settled target
+        lassign [next_move $settled $target [dict get $state lateness_slope]] move change
+
+        # The search ends only on a settled window within reach: a target of ref alone says
+        # nothing of the charge, and the charge lags the lateness while the line moves.
+        set last [lindex [dict get $state last] 0]
+        set quiet [expr {abs($last - $settled) < $still && abs($last) <= $reach}]
+        if {[dict exists $state beyond] && [dict get $state beyond]} {set quiet 0}
+        if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
+            return $state
+        }
+        set needed [expr {abs($change) < $resolution ? 1 : 2}]
+        if {[dict get $state count] + $needed > $most_windows} {
+            error [format "no lock in %d windows: tapn7 settles at %.1f ps, zero charge at %.1f ps, %.5f V" \
+                $most_windows [expr {$settled * 1e12}] [expr {$target * 1e12}] $control]
+        }
+        if {$needed == 1} {
+            set before [dict get $state last]
+        } else {
+            dict set state previous [dict get $state estimate]
+            set control [expr {$control + $move}]
+            if {abs($control) > $range} {
+                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            }
+            set before [run_window $channel state $control]
+        }
+        set after [run_window $channel state $control]
+        observe state $control $before $after [expr {$needed == 2}]
+    }
 }
 
-# The search as the loop takes it: the first duty's coarse search from power-up, then
-# the held run. Returns one {vcp vcn offset_s} per duty, the offset being tapn7's rise
-# against ref's at the control of zero net pump charge.
+# The search as the loop takes it, from power-up at the corner's start control, then each
+# duty in turn from where the last one ended. Returns one {vcp vcn offset_s} per duty,
+# the offset being tapn7's settled rise against ref's at the control of zero net pump
+# charge. Each duty hands its last two windows to the caller, the later of the two
+# holding the edges launched by the first one's ref rise.
 proc lock::search {channel duties {each {}}} {
-    variable first_periods
-    variable duty_periods
-    variable clock_time
-    variable running
+    variable period
+    variable lateness_slope
+    variable range
+    global env
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    if {![info exists env(SIGNOFF_VDD)]} {error "SIGNOFF_VDD is not set"}
+    set level $env(SIGNOFF_VDD)
     set results {}
-    ask $channel "alter @vclock\[pulse\] = \[ [clock_wave [lindex $duties 0]] \]"
-    lassign [coarse $channel] control slope
-    set clock_time 6e-9
-    set running 0
-    set periods $first_periods
-    set charge_slope {}
+    set state {}
     foreach duty $duties {
-        ask $channel "alter @vclock\[pulse\] = \[ [clock_wave $duty] \]"
-        lassign [fine $channel $control $slope $periods $charge_slope] control offset reference slope charge_slope
-        lassign [pair $channel] vcp vcn
-        if {$each ne ""} {
-            {*}$each $channel $duty $control $offset $reference
+        set_duty $channel $duty $level
+        if {![dict size $state]} {
+            set control [start_control $corner]
+            set state [dict create count 0 reference {} first_reference {} previous {} quiet {} windows {} \
+                lateness_slope $lateness_slope]
+            apply $channel $control
+            begin $channel
+            set ratio [corner_ratio $corner]
+            set windows {}
+            for {set k 0} {$k < ($ratio eq "" ? 4 : 3)} {incr k} {
+                lappend windows [run_window $channel state $control]
+            }
+            if {$ratio eq ""} {
+                set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
+            }
+            set last [lindex $windows end]
+            dict set state ratio $ratio
+            dict set state estimate [list $control \
+                [settled [lindex $windows end-1 0] [lindex $last 0] $ratio] [target {*}$last]]
+            dict set state exact 1
+            dict set state last $last
+        } else {
+            # The new duty moves tapn7 at once, so the control steps by the move that puts it
+            # back and the zero-charge lateness of the last duty stays the target: the pump
+            # sees no duty. The last duty's windows stay in the charge line for the same reason.
+            lassign [dict get $state estimate] control settled target
+            set shift [expr {($duty - $previous_duty) * $period}]
+            dict set state previous [list $control [expr {$settled + $shift}] $target]
+            dict set state trusted $target
+            dict set state count 0
+            set control [expr {$control + [duty_move $previous_duty $duty [dict get $state lateness_slope]]}]
+            if {abs($control) > $range} {
+                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            }
+            set before [run_window $channel state $control]
+            set after [run_window $channel state $control]
+            observe state $control $before $after 1
         }
-        lappend results [list $vcp $vcn $offset]
-        set periods $duty_periods
+        set state [settle $channel $state]
+        set previous_duty $duty
+        lassign [dict get $state estimate] control settled offset
+        puts [format "lock: duty %.1f %%, %d windows, control %.5f V, settled %.1f ps, offset %.1f ps" \
+            [expr {$duty * 100}] [dict get $state count] $control [expr {$settled * 1e12}] [expr {$offset * 1e12}]]
+        if {$each ne ""} {
+            {*}$each $channel $duty $control $offset [dict get $state first_reference]
+        }
+        lappend results [list {*}[control_pair $control $level] $offset]
     }
     return $results
 }
 
-# The locked control pair for another bench: the caller's load lines (no node names of
-# its own beyond the taps, ref, vdd, vss and ibias) at a 50 % ref_clk.
-# Returns {vcp vcn offset_ps}.
+# The locked control pair at a 50 % ref_clk for a bench that starts closed-loop from it, on a
+# simulator running a deck from lock::deck: {vcp vcn offset_ps}
+proc lock::locked_pair {channel} {
+    lassign [lindex [search $channel 0.5] 0] vcp vcn offset
+    return [list $vcp $vcn [expr {$offset * 1e12}]]
+}
+
+# The same with the deck written and run here, with the caller's load lines (no node names
+# of its own beyond the taps, ref, vdd, vss and ibias)
 proc lock::control {extra {name lock}} {
     global env
     set channel [start $env(SIGNOFF_DIR) $name [deck "locked control pair" $extra]]
-    if {[catch {lindex [search $channel 0.5] 0} result]} {
+    if {[catch {locked_pair $channel} result]} {
         stop $channel
         error $result
     }
     stop $channel
-    lassign $result vcp vcn offset
-    return [list $vcp $vcn [expr {$offset * 1e12}]]
+    return $result
 }
