@@ -80,3 +80,40 @@ test cds-worst-empty {no conversions is an error} -body {
 test cds-code-unknown {an unknown bit between the thresholds is refused} -body {
     cds::code_from_bits {0 0 0 0 0 0 0 0 x 1 0 0 0}
 } -returnCodes error -match glob -result {*not 0 or 1*}
+
+# pixel model: a transfer gain below one and a little compression
+proc pixel_step {gain drop} {
+    return [expr {$gain * 1000 * $drop * (1 - 0.3 * $drop)}]
+}
+
+proc garbled_step {drop} {return "nan"}
+
+test cds-drop-linear {a linear pixel is met in the second run, and the search stops there} -body {
+    set ::drop_runs 0
+    lassign [cds::drop_search {apply {{drop} {incr ::drop_runs; expr {400.0 * $drop}}}} 150 0.38 4] drop step
+    list [format %.4f $drop] [format %.3f $step] $::drop_runs
+} -result {0.3750 150.000 2}
+
+test cds-drop-compressed {a compressing pixel is met within 0.01 mV in four runs} -body {
+    lassign [cds::drop_search {pixel_step 0.5} 150 0.38 4] drop step
+    list [format %.3f $drop] [expr {abs($step - 150) < 0.01}]
+} -result {0.333 1}
+
+test cds-drop-weak {a pixel of lower gain needs a larger drop and more runs} -body {
+    lassign [cds::drop_search {pixel_step 0.3} 150 0.38 6] drop step
+    list [format %.3f $drop] [expr {abs($step - 150) < 0.01}]
+} -result {0.613 1}
+
+test cds-drop-nearest {the run nearest the target is kept, whichever side it lies} -body {
+    set low [cds::drop_search {apply {{drop} {expr {$drop < 0.201 ? 148.0 : 160.0}}}} 150 0.2 2]
+    set high [cds::drop_search {apply {{drop} {expr {$drop < 0.201 ? 140.0 : 151.0}}}} 150 0.2 2]
+    list [lindex $low 1] [lindex $high 1]
+} -result {148.0 151.0}
+
+test cds-drop-garbled {a step that is not a number fails} -body {
+    cds::drop_search garbled_step 150 0.38 4
+} -returnCodes error -match glob -result {*not a number*}
+
+test cds-drop-none {a pixel that gives no step fails} -body {
+    cds::drop_search {apply {{drop} {expr {0.0}}}} 150 0.38 4
+} -returnCodes error -match glob -result {no step*}

@@ -151,3 +151,60 @@ test logic_windowed_clock {a delayed clock moves only in its windows and is righ
 test logic_windowed_clock_close {windows closer than half a period fail} -body {
     logic::windowed_clock 625e-12 10e-9 {{20e-9 24e-9} {26e-9 28e-9}} 100e-12
 } -returnCodes error -result {windows too close or empty: 26e-9 28e-9}
+
+# column logic wrapper
+
+test logic_column_wrapper {comparator and taps after the controller's inputs, same outputs} -body {
+    set text [logic::column_wrapper 1.8 $::root/tests/cases/decode_words.txt]
+    regexp {\.subckt column_logic ([^\n]*)} $text -> ports
+    regexp {alogic \[([^\]]*)\] \[([^\]]*)\]} $text -> inputs outputs
+    list [lrange $ports 9 11] [lindex $ports end-2] [llength $ports] [lindex $inputs 0] [lindex $inputs end] \
+        [lindex $outputs 0] [regexp -all {sky130_fd_sc_hd__buf_2} $text]
+} -result {{trim_load stop tap0} ready 53 d_tap7 d_ref q_ready 17}
+
+test logic_column_wrapper_image {a missing Icarus image fails} -body {
+    logic::column_wrapper 1.8 /nonexistent/column_logic.vvp
+} -returnCodes error -result {no Icarus image at /nonexistent/column_logic.vvp}
+
+test logic_column_vector {the image's input vector has one bit for each port, in order} -body {
+    set handle [open $::root/rtl/column_logic.sv]
+    set text [read $handle]
+    close $handle
+    regexp {input\s+logic \[(\d+):0\] in} $text -> top
+    regexp {assign \{([^\}]*)\} = in;} $text -> fields
+    list [expr {$top + 1}] [llength $logic::column_inputs] [string map {, {}} $fields]
+} -result {19 19 {tap stop trim_load trim_in row_start rst_n clk}}
+
+# column_front loads
+
+source $::root/scripts/front_load.tcl
+
+proc front_case {} {
+    set handle [open $::root/tests/cases/front_small.spice]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc kit_text {} {
+    set handle [open $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test front_load_cells {cells on the loaded nets kept, their own nets inside, other inputs high} -body {
+    split [front_load::subckt [front_case] [kit_text] front_load {ref stop tap0 tap1}] \n
+} -result {{.subckt front_load ref stop tap0 tap1 arm vdd vss} {X_2_ stop arm vss vss vdd vdd capture sky130_fd_sc_hd__and2_1} {X_3_ capture tap0 vdd vss vss vdd vdd fine0 sky130_fd_sc_hd__dfrtp_1} {X_4_ capture tap1 vdd vss vss vdd vdd fine1 sky130_fd_sc_hd__dfrtp_1} {X_5_ ref stop vdd vss vss vdd vdd stopped sky130_fd_sc_hd__dfrtn_1} {.ends front_load}}
+
+test front_load_unloaded {a loaded net that no cell reads fails} -body {
+    front_load::subckt [front_case] [kit_text] front_load {ref stop tap0 tap1 tap2}
+} -returnCodes error -result {no cell of column_front loads tap2}
+
+test front_load_pins {a cell with its power pins out of place fails} -body {
+    front_load::subckt [string map {{tap1 _9_ vss vss vdd vdd} {tap1 _9_ vdd vss vss vdd}} [front_case]] [kit_text] front_load {ref stop tap0 tap1}
+} -returnCodes error -match glob -result {power pins out of place in: X_4_*}
+
+test front_load_missing {a netlist without column_front fails} -body {
+    front_load::subckt "* empty\n" [kit_text]
+} -returnCodes error -result {no column_front subckt in the netlist}

@@ -84,3 +84,35 @@ proc cds::worst_error {pairs} {
     }
     return $worst
 }
+
+# Photodiode drop for a target step: a proportional first move, then secant
+# steps, count runs at most; measure is a command prefix taking a drop and
+# returning the step. Returns the run nearest the target as {drop step}.
+proc cds::drop_search {measure target first count} {
+    if {$count < 2} {error "a drop search needs two runs at least"}
+    set runs {}
+    set drop $first
+    for {set run 0} {$run < $count} {incr run} {
+        set step [{*}$measure $drop]
+        if {![string is double -strict $step] || [regexp -nocase {nan|inf} $step]} {
+            error "step '$step' at drop $drop is not a number"
+        }
+        lappend runs [list $drop $step]
+        if {$run == $count - 1} break
+        if {$run == 0} {
+            if {$step <= 0} {error "no step at drop $drop"}
+            set drop [expr {$drop * $target / $step}]
+        } else {
+            lassign [lindex $runs end-1] previous_drop previous_step
+            if {$step == $previous_step} {error "the step does not move between drops $previous_drop and $drop"}
+            set drop [expr {$drop + ($target - $step) * ($drop - $previous_drop) / ($step - $previous_step)}]
+        }
+        if {$drop <= 0} {error "the search left the photodiode's range at drop $drop"}
+        if {abs($drop - [lindex $runs end 0]) < 1e-6} break
+    }
+    set best [lindex $runs 0]
+    foreach run $runs {
+        if {abs([lindex $run 1] - $target) < abs([lindex $best 1] - $target)} {set best $run}
+    }
+    return $best
+}

@@ -30,6 +30,26 @@ namespace eval logic {
         variable inputs
         variable outputs
         variable buffered
+        return [cosim haytap_logic $inputs $outputs $buffered $vdd $vvp]
+    }
+
+    # the same with column_front in the image, fed by the comparator and the taps
+    variable column_inputs [list ref rst_n row_start {*}[bus trim_in 6] trim_load stop {*}[bus tap 8]]
+
+    proc column_ports {} {
+        variable column_inputs
+        variable outputs
+        return [list {*}$column_inputs {*}$outputs vdd vss]
+    }
+
+    proc column_wrapper {vdd vvp} {
+        variable column_inputs
+        variable outputs
+        variable buffered
+        return [cosim column_logic $column_inputs $outputs $buffered $vdd $vvp]
+    }
+
+    proc cosim {name inputs outputs buffered vdd vvp} {
         if {![string is double -strict $vdd] || $vdd <= 0} {error "bad supply: $vdd"}
         if {![file exists $vvp]} {error "no Icarus image at $vvp"}
 
@@ -51,15 +71,15 @@ namespace eval logic {
         set threshold [expr {$vdd / 2.0}]
 
         return [join [list \
-            ".subckt haytap_logic [ports]" \
-            "ainputs \[[join $inputs]\] \[[join $digital_in]\] haytap_logic_sense" \
-            ".model haytap_logic_sense adc_bridge in_low=$threshold in_high=$threshold rise_delay=10p fall_delay=10p" \
-            "alogic \[[join [lreverse $digital_in]]\] \[[join [lreverse $digital_out]]\] haytap_logic_icarus" \
-            ".model haytap_logic_icarus d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp]\"\] delay=300p" \
-            "aoutputs \[[join $digital_out]\] \[[join $bridged]\] haytap_logic_drive" \
-            ".model haytap_logic_drive dac_bridge out_low=0 out_high=$vdd out_undef=$threshold t_rise=100p t_fall=100p" \
+            ".subckt $name [join $inputs] [join $outputs] vdd vss" \
+            "ainputs \[[join $inputs]\] \[[join $digital_in]\] ${name}_sense" \
+            ".model ${name}_sense adc_bridge in_low=$threshold in_high=$threshold rise_delay=10p fall_delay=10p" \
+            "alogic \[[join [lreverse $digital_in]]\] \[[join [lreverse $digital_out]]\] ${name}_icarus" \
+            ".model ${name}_icarus d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp]\"\] delay=300p" \
+            "aoutputs \[[join $digital_out]\] \[[join $bridged]\] ${name}_drive" \
+            ".model ${name}_drive dac_bridge out_low=0 out_high=$vdd out_undef=$threshold t_rise=100p t_fall=100p" \
             {*}$lines \
-            ".ends haytap_logic"] \n]
+            ".ends $name"] \n]
     }
 }
 

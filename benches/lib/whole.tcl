@@ -19,8 +19,19 @@ proc whole::preamble {title files} {
     lappend lines ".option klu"
 
     # sensor bias: 10 uA drawn from the IP's diode
-    lappend lines "isensor ibias vss 10u" "rsensor ibias vss 100meg"
+    lappend lines "isensor ibias vss [format %.6g [expr {10e-6 * [ibias_scale]}]]" "rsensor ibias vss 100meg"
     return [join $lines \n]
+}
+
+# sensor current against its nominal, from the corner's ibias_scale where signoff gives one
+proc whole::ibias_scale {} {
+    global env
+    if {![info exists env(SIGNOFF_IBIAS_SCALE)]} {return 1}
+    set scale $env(SIGNOFF_IBIAS_SCALE)
+    if {![string is double -strict $scale] || $scale <= 0} {
+        error "ibias_scale '$scale' is not a positive number"
+    }
+    return $scale
 }
 
 # a control from a bench waveform through an hd buffer, as the controller would drive it
@@ -110,79 +121,107 @@ proc whole::span_deck {trim} {
     return [join $lines \n]
 }
 
-# the loop alone from power-up, loaded by the column's captures
-proc whole::lock_deck {} {
-    set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] [preamble "loop lock from power-up" {spice/dll.spice}]]]
+# The loop alone, loaded by the column's captures: from power-up at the
+# default reltol, or held on from a control pair at 1e-4, which the pump's
+# charge per pulse needs to settle within a few ps of the true lock point.
+proc whole::lock_deck {{control {}}} {
+    if {[llength $control]} {
+        lassign $control vcp vcn
+        set lines [list [preamble "loop lock held on from $vcp V and $vcn V" {spice/dll.spice build/logic/column_front_load.spice}]]
+        lappend lines [driven start [windows {{0 1e-3}}]]
+        set stop 0.2e-6
+        set settings [list "option reltol=1e-4" ".ic v(vcp)=$vcp v(vcn)=$vcn"]
+    } else {
+        set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] \
+            [preamble "loop lock from power-up" {spice/dll.spice build/logic/column_front_load.spice}]]]
+        lappend lines [driven start [windows {{300e-9 1e-3}}]]
+        set stop 1.2e-6
+        set settings {}
+    }
     lappend lines [reference_clock] [trim_levels trim 32]
-    lappend lines [driven start [windows {{300e-9 1e-3}}]]
     lappend lines [driven ramp_rst [windows {{0 1e-3}}]]
     lappend lines \
         "xdll ref_clk start ibias ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7" \
         "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vcp vcn vdd vss dll" \
         "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst vss ramp ibias vdd vss ramp_gen" \
-        "xfront ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss" \
-        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped vdd vss column_front" \
-        ".tran 0.1n 3.5u" \
+        "xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load" \
+        ".csparam half=\{vdd / 2\}" \
+        {*}[lrange $settings 1 end] \
         ".control" \
         "set num_threads=1" \
         "save v(vcp) v(vcn) v(ref) v(tapn7)" \
-        "run" \
-        "meas tran vcp_end find v(vcp) at=3.5u" \
-        "meas tran vcn_end find v(vcn) at=3.5u" \
-        "meas tran tapn7_edge when v(tapn7)=0.9 rise=last" \
-        "meas tran ref_edge when v(ref)=0.9 rise=last" \
+        {*}[lrange $settings 0 0] \
+        "tran 0.1n $stop" \
+        "meas tran vcp_end find v(vcp) at=$stop" \
+        "meas tran vcn_end find v(vcn) at=$stop" \
+        "meas tran tapn7_edge when v(tapn7)=\$&half rise=last" \
+        "meas tran ref_edge when v(ref)=\$&half rise=last" \
         {let lock_offset = (tapn7_edge - ref_edge) * 1e12} \
         {echo "vcp_locked = $&vcp_end"} \
         {echo "vcn_locked = $&vcn_end"} \
         {echo "lock_offset_ps = $&lock_offset"} \
+        "rusage time" \
         ".endc" ".end"
     return [join $lines \n]
 }
 
 # the whole column from the locked control pair, one row, until code_valid
-proc whole::row_deck {trim control pd_drop vvp stop_time} {
-    global env
+proc whole::row_deck {trim control pd_drop image stop_time} {
+    variable root
     lassign $control vcp vcn
-    set lines [list [preamble "whole column, one row from lock" {spice/dll.spice spice/column.spice spice/haytap.spice benches/pixel.spice}]]
-    lappend lines [reference_clock] [references] [trim_levels trim_in $trim]
-    lappend lines [driven trim_load [windows {{0 1e-3}}]]
+    set handle [open $root/benches/row.sp]
+    set template [read $handle]
+    close $handle
+    return [fill $template [dict create trim $trim vcp_start $vcp vcn_start $vcn pd_drop $pd_drop \
+        ibias_scale [ibias_scale] stop_time $stop_time] $image]
+}
+
+# A deck with its bench parameters, project paths and the Icarus image set, and
+# the corner's models and cells included after the title. Each parameter must
+# have exactly one line of its own in the deck.
+proc whole::fill {template values image} {
+    variable root
+    global env
+    foreach {name value} $values {
+        if {![string is double -strict $value]} {error "parameter $name is not a number: '$value'"}
+        set count [regsub -all -line "^\\.param $name=\\S+\$" $template ".param $name=$value" template]
+        if {$count != 1} {error "the deck has $count lines for parameter $name"}
+    }
+    if {[regsub -all {sim_args=\["[^"]*"\]} $template "sim_args=\[\"[file normalize $image]\"\]" template] != 1} {
+        error "the deck has no single Icarus image"
+    }
+    if {![regexp {^([^\n]*)\n(.*)$} $template -> title body]} {error "the deck has no title"}
+    return [join [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        [string map [list \$ROOT $root] $body]] \n]
+}
+
+# pixel and column line alone, strobed by the logic, to find the photodiode charge of a step
+proc whole::settle_deck {pd_drop image} {
+    global env
+    set lines [list [preamble "pixel step at drop $pd_drop" {benches/pixel.spice}]]
+    lappend lines [reference_clock] [trim_levels trim_in 0]
+    lappend lines "vtrim_load trim_load vss 0"
     lappend lines [driven rst_n [windows {{30e-9 1e-3}}]]
     lappend lines [driven row_start [windows {{0 1e-3}}]]
     lappend lines [driven sel [windows {{0 1e-3}}]]
-    lappend lines [logic::wrapper $env(SIGNOFF_VDD) $vvp]
+    lappend lines [logic::column_wrapper $env(SIGNOFF_VDD) $image]
     lappend lines \
-        "xip ref_clk start ibias col vcal_hi vcal_lo" \
-        "+ trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo clr arm" \
-        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped ref vcp vcn vdd vss haytap" \
-        "xlogic ref rst_n row_start trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load" \
-        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped" \
+        "xlogic ref_clk rst_n row_start trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load vss" \
+        "+ vss vss vss vss vss vss vss vss" \
         "+ start trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo pix_rst pix_tx load_en clr arm" \
-        "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code_valid ready vdd vss haytap_logic" \
+        "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code_valid ready vdd vss column_logic" \
         "xpixel col pix_rst pix_tx sel load_en vpix vdd vss pixel" \
-        ".ic v(vcp)=$vcp v(vcn)=$vcn v(xpixel.pd)=\{vpix * 2 / 3 - $pd_drop\}" \
-        ".tran 0.1n $stop_time" \
+        ".ic v(xpixel.pd)=\{vpix * 2 / 3 - $pd_drop\}" \
+        ".csparam half=\{vdd / 2\}" \
         ".control" \
         "set num_threads=1" \
-        "save v(col) v(arm) v(pix_rst) v(code_valid) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)" \
-        "run" \
-        "meas tran valid_time when v(code_valid)=0.9 rise=1" \
-        "meas tran row_begin when v(pix_rst)=0.9 rise=1" \
-        "meas tran reset_level find v(col) when v(arm)=0.9 fall=1" \
-        "meas tran signal_level find v(col) when v(arm)=0.9 fall=2" \
-        {let sample_time = valid_time + 1e-9} \
-        {meas tran supply_current avg i(vsupply) from=$&row_begin to=$&valid_time}
-    for {set bit 0} {$bit < 13} {incr bit} {
-        lappend lines "meas tran code_bit$bit find v(code$bit) at=\$&sample_time" "echo \"code_level$bit = \$&code_bit$bit\""
-    }
-    lappend lines \
-        {echo "valid_time_s = $&valid_time"} \
-        {echo "row_begin_s = $&row_begin"} \
+        "save v(col) v(arm)" \
+        "tran 0.5n 4.2u" \
+        "meas tran reset_level find v(col) when v(arm)=\$&half fall=1" \
+        "meas tran signal_level find v(col) when v(arm)=\$&half fall=2" \
         {echo "reset_level_v = $&reset_level"} \
         {echo "signal_level_v = $&signal_level"} \
-        {echo "supply_current_a = $&supply_current"} \
+        "rusage time" \
         ".endc" ".end"
     return [join $lines \n]
 }
@@ -203,22 +242,64 @@ proc whole::span_code {trim} {
     return $code
 }
 
-# the loop's lock alone; returns the control pair
-proc whole::lock {} {
-    global env
-    set deck [ngspice::write $env(SIGNOFF_DIR)/lock.sp [lock_deck]]
-    set figures [ngspice::figures [ngspice::run $deck $env(SIGNOFF_DIR)/lock.log]]
-    lassign [ngspice::require $figures vcp_locked vcn_locked lock_offset_ps] vcp vcn offset
-    puts "lock: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, last edge offset [format %.1f $offset] ps"
-    return [list $vcp $vcn]
+# CPU seconds of a run's analysis, from the rusage line of its log
+proc whole::cpu_seconds {text} {
+    if {![regexp -line {^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$} $text -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "no analysis time in the log"
+    }
+    return $seconds
 }
 
-# the logic with a short lock wait, because the whole-column runs start from a locked loop
+# the loop's lock alone, from power-up and then held on; returns the control pair
+proc whole::lock {} {
+    global env
+    set control {}
+    foreach stage {lock lock_held} {
+        set deck [ngspice::write $env(SIGNOFF_DIR)/$stage.sp [lock_deck $control]]
+        set text [ngspice::run $deck $env(SIGNOFF_DIR)/$stage.log]
+        lassign [ngspice::require [ngspice::figures $text] vcp_locked vcn_locked lock_offset_ps] vcp vcn offset
+        puts "$stage: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, last edge offset\
+            [format %.1f [edge_offset 0 [expr {$offset * 1e-12}]]] ps, [format %.0f [cpu_seconds $text]] CPU s"
+        set control [list $vcp $vcn]
+    }
+    return $control
+}
+
+# one pixel step on the cheap deck, in mV
+proc whole::settle_step {image pd_drop} {
+    global env
+    set name settle_[format %.4f $pd_drop]
+    set deck [ngspice::write $env(SIGNOFF_DIR)/$name.sp [settle_deck $pd_drop $image]]
+    set text [ngspice::run $deck $env(SIGNOFF_DIR)/$name.log]
+    lassign [ngspice::require [ngspice::figures $text] reset_level_v signal_level_v] reset signal
+    set step [expr {($reset - $signal) * 1e3}]
+    puts "settle drop [format %.4f $pd_drop] V: step [format %.3f $step] mV, [format %.0f [cpu_seconds $text]] CPU s"
+    return $step
+}
+
+# The controller and all of the column's logic with a short lock wait, because
+# the whole-column runs start from a locked loop. column_front's clock gate
+# comes from the kit's functional model.
 proc whole::logic_image {} {
     variable root
     global env
-    set sources [lmap name {haytap_logic haytap_ctrl column_back} {file join $root rtl $name.sv}]
-    return [logic::compile $env(SIGNOFF_DIR)/haytap_logic.vvp haytap_logic $sources {-Phaytap_logic.LOCK_WAIT=8}]
+    set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    set sources [list $kit/primitives.v $kit/sky130_fd_sc_hd.v \
+        {*}[lmap name {column_logic haytap_ctrl column_front column_back} {file join $root rtl $name.sv}]]
+    return [logic::compile $env(SIGNOFF_DIR)/column_logic.vvp column_logic $sources \
+        {-DFUNCTIONAL -DUNIT_DELAY= -Pcolumn_logic.LOCK_WAIT=8}]
+}
+
+# tapn7's rise against ref's, in ps, folded into the period around zero
+proc whole::edge_offset {ref_time tapn7_time {period 10e-9}} {
+    foreach time [list $ref_time $tapn7_time] {
+        if {![string is double -strict $time]} {error "edge time '$time' is not a number"}
+    }
+    set offset [expr {fmod($tapn7_time - $ref_time, $period)}]
+    if {$offset >= $period / 2} {set offset [expr {$offset - $period}]}
+    if {$offset < -$period / 2} {set offset [expr {$offset + $period}]}
+    return [expr {$offset * 1e12}]
 }
 
 # start a whole-column row in the background; returns its deck and log
@@ -247,9 +328,40 @@ proc whole::finish_row {job} {
         code_level5 code_level6 code_level7 code_level8 code_level9 code_level10 code_level11 code_level12]
     set bits {}
     foreach level $levels {lappend bits [logic::level $level $env(SIGNOFF_VDD)]}
-    lassign [ngspice::require $figures reset_level_v signal_level_v supply_current_a valid_time_s row_begin_s] \
-        reset signal current valid begin
-    return [dict create code [cds::code_from_bits $bits] ideal [cds::ideal_code $reset $signal] \
+    lassign [ngspice::require $figures reset_level_v signal_level_v supply_current_a valid_time_s row_begin_s \
+        start_ref_s start_tapn7_s end_ref_s end_tapn7_s] reset signal current valid begin start_ref start_tapn7 \
+        end_ref end_tapn7
+    set row [dict create code [cds::code_from_bits $bits] ideal [cds::ideal_code $reset $signal] \
         step_mv [expr {($reset - $signal) * 1e3}] power_mw [expr {-$current * $env(SIGNOFF_VDD) * 1e3}] \
-        row_us [expr {($valid - $begin) * 1e6}]]
+        row_us [expr {($valid - $begin) * 1e6}] start_offset_ps [edge_offset $start_ref $start_tapn7] \
+        end_offset_ps [edge_offset $end_ref $end_tapn7] \
+        cpu_s [cpu_seconds $text]]
+    puts "row [file rootname [file tail $deck]]: [format %.0f [dict get $row cpu_s]] CPU s"
+    return $row
+}
+
+# the ways a row falls short of its claims, one message each
+proc whole::row_faults {row {target_mv ""}} {
+    set faults {}
+    set offset [dict get $row start_offset_ps]
+    if {abs($offset) > 40} {
+        lappend faults "tapn7 starts the row [format %.1f $offset] ps from ref, more than 40 ps from lock"
+    }
+    if {$target_mv ne ""} {
+        set step [dict get $row step_mv]
+        if {abs($step - $target_mv) > 3} {
+            lappend faults "the step on col is [format %.2f $step] mV, more than 3 mV from $target_mv mV"
+        }
+    }
+    return $faults
+}
+
+# the row of a list whose start offset is largest in magnitude
+proc whole::worst_start {rows} {
+    if {![llength $rows]} {error "no rows"}
+    set worst [lindex $rows 0]
+    foreach row $rows {
+        if {abs([dict get $row start_offset_ps]) > abs([dict get $worst start_offset_ps])} {set worst $row}
+    }
+    return $worst
 }
