@@ -132,10 +132,13 @@ proc whole::lock_deck {{control {}}} {
         set stop 0.2e-6
         set settings [list "option reltol=1e-4" ".ic v(vcp)=$vcp v(vcn)=$vcn"]
     } else {
-        set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 200n \{vdd\})"] \
+        # supply, sensor current and start as in dll_lock, whose loop locks about 0.3 us after start
+        set current [format %.6g [expr {10e-6 * [ibias_scale]}]]
+        set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 50n 0 250n \{vdd\})" \
+            "isensor ibias vss $current" "isensor ibias vss pwl(0 0 250n $current)"] \
             [preamble "loop lock from power-up" {spice/dll.spice build/logic/column_front_load.spice}]]]
-        lappend lines [driven start [windows {{300e-9 1e-3}}]]
-        set stop 1.2e-6
+        lappend lines [driven start [windows {{500e-9 1e-3}}]]
+        set stop 1.3e-6
         set settings {}
     }
     lappend lines [reference_clock] [trim_levels trim 32]
@@ -259,8 +262,10 @@ proc whole::lock {} {
         set deck [ngspice::write $env(SIGNOFF_DIR)/$stage.sp [lock_deck $control]]
         set text [ngspice::run $deck $env(SIGNOFF_DIR)/$stage.log]
         lassign [ngspice::require [ngspice::figures $text] vcp_locked vcn_locked lock_offset_ps] vcp vcn offset
+        set offset [edge_offset 0 [expr {$offset * 1e-12}]]
         puts "$stage: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, last edge offset\
-            [format %.1f [edge_offset 0 [expr {$offset * 1e-12}]]] ps, [format %.0f [cpu_seconds $text]] CPU s"
+            [format %.1f $offset] ps, [format %.0f [cpu_seconds $text]] CPU s"
+        if {abs($offset) > 1000} {error "the loop is not locked at the end of $stage"}
         set control [list $vcp $vcn]
     }
     return $control
