@@ -1,23 +1,26 @@
 set here [file dirname [file normalize [info script]]]
-foreach library {ngspice cds logic whole} {source [file join $here lib $library.tcl]}
+foreach library {ngspice cds logic lock whole} {source [file join $here lib $library.tcl]}
 
 # 150 mV on col, searched from the photodiode drop that gives it at tt
 set target_mv 150
 set first_drop 0.38
 
+# code_valid rises 407 reference cycles after reset release, at about 4.11 us
+set row_stop 4.15e-6
+
 # trim search on the calibration span
-lassign [cds::search whole::span_code] trim span_code
+lassign [whole::staged trim_search {cds::search whole::span_code}] trim span_code
 puts "trim = $trim"
 puts "span_code = [format %.2f $span_code]"
 
 # loop lock alone, then the drop on the pixel and column line alone
 set control [whole::lock]
 set image [whole::logic_image]
-lassign [cds::drop_search [list whole::settle_step $image] $target_mv $first_drop 4] drop settled
+lassign [whole::staged drop_search {cds::drop_search [list whole::settle_step $image] $target_mv $first_drop 4}] drop settled
 puts "step_drop = [format %.4f $drop]"
 
 # the whole column from the locked control pair
-set row [whole::finish_row [whole::start_row step $trim $control $drop $image 4.2e-6]]
+set row [whole::finish_row [whole::start_row step $trim $control $drop $image $row_stop]]
 
 puts "code = [dict get $row code]"
 puts "ideal_code = [format %.2f [dict get $row ideal]]"

@@ -103,6 +103,15 @@ Xbuffer_clr drive_clr vss vss vdd vdd clr sky130_fd_sc_hd__buf_2
 Xbuffer_arm drive_arm vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
 .ends column_logic
 
+* The filter is held at the searched pair until start. Through reset the
+* pump's presets would otherwise pull it away from lock for 35 ns, which the
+* loop does not recover in the few cycles before the row.
+shold_p vcp hold_p vss start hold_switch
+vhold_p hold_p vss {vcp_start}
+shold_n vcn hold_n vss start hold_switch
+vhold_n hold_n vss {vcn_start}
+.model hold_switch sw vt={-vdd / 2} vh=0 ron=10 roff=1e12
+
 .ic v(vcp)={vcp_start} v(vcn)={vcn_start} v(xpixel.pd)={vpix * 2 / 3 - pd_drop}
 .csparam half={vdd / 2}
 .csparam stop_time={stop_time}
@@ -113,9 +122,8 @@ save v(col) v(arm) v(pix_rst) v(code_valid) v(ref) v(tapn7) i(vsupply)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 
 * The row runs at the default reltol, which costs half the CPU of 1e-4. The
-* loop then drifts over the row towards the lock offset of that tolerance
-* (about 100 ps at tt), so the control pair comes from a lock run at 1e-4
-* and the offset is read at the first and the last edges of the row.
+* control pair comes from the open-loop search at 1e-4, and the offset is read
+* at the first and the last edges of the row to show how far the loop drifts.
 tran 0.1n $&stop_time
 
 meas tran valid_time when v(code_valid)=$&half rise=1

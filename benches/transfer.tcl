@@ -1,21 +1,24 @@
 set here [file dirname [file normalize [info script]]]
-foreach library {ngspice cds logic whole} {source [file join $here lib $library.tcl]}
+foreach library {ngspice cds logic lock whole} {source [file join $here lib $library.tcl]}
 
 # the bright row 153 mV on col, 783 LSB, off the 16-LSB grid
 set target_mv 153
 set first_drop 0.387
 
+# code_valid rises 407 reference cycles after reset release, at about 4.11 us
+set row_stop 4.15e-6
+
 # trim search and lock, the bright drop on the pixel and column line alone
-lassign [cds::search whole::span_code] trim span_code
+lassign [whole::staged trim_search {cds::search whole::span_code}] trim span_code
 puts "trim = $trim"
 set control [whole::lock]
 set image [whole::logic_image]
-lassign [cds::drop_search [list whole::settle_step $image] $target_mv $first_drop 4] drop settled
+lassign [whole::staged drop_search {cds::drop_search [list whole::settle_step $image] $target_mv $first_drop 4}] drop settled
 puts "step_drop = [format %.4f $drop]"
 
 # a dark row and a bright row side by side
-set dark_job [whole::start_row dark $trim $control 0 $image 4.2e-6]
-set bright_job [whole::start_row bright $trim $control $drop $image 4.2e-6]
+set dark_job [whole::start_row dark $trim $control 0 $image $row_stop]
+set bright_job [whole::start_row bright $trim $control $drop $image $row_stop]
 set dark [whole::finish_row $dark_job]
 set bright [whole::finish_row $bright_job]
 

@@ -116,6 +116,44 @@ test whole-cpu-missing {a log without the analysis time fails} -body {
     whole::cpu_seconds "Transient timepoints = 4449"
 } -returnCodes error -result {no analysis time in the log}
 
+test whole-child-cpu {children's user and system ticks, not the process's own, past a name with a parenthesis} -body {
+    whole::child_cpu "4242 (tcl sh) x) S 1 1 1 0 -1 4194304 103 0 0 0 500 70 1234 66 20 0 1 0"
+} -result 13.0
+
+test whole-child-cpu-garbled {a status without child times fails} -body {
+    whole::child_cpu "4242 (tclsh) S 1 1"
+} -returnCodes error -result {no child times in the process status}
+
+test whole-child-cpu-missing {a text that is not a process status fails} -body {
+    whole::child_cpu "no status"
+} -returnCodes error -result {no process status}
+
+test whole-child-cpu-own {this process's status reads as a number} -body {
+    string is double -strict [whole::child_cpu]
+} -result 1
+
+# loads of the open-loop lock search
+
+test whole-front-loads-nominal {the row's input cells on ref and the taps in order, no extra current at nominal} -setup {
+    set saved_scale [array get ::env SIGNOFF_IBIAS_SCALE]
+    unset -nocomplain ::env(SIGNOFF_IBIAS_SCALE)
+} -body {
+    set lines [split [whole::front_loads] \n]
+    list [llength $lines] [string match "*/build/logic/column_front_load.spice" [lindex $lines 0]] [lindex $lines 1]
+} -cleanup {
+    array set ::env $saved_scale
+} -result {2 1 {xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load}}
+
+test whole-front-loads-scaled {3 % low takes 0.3 uA back from the search's 10 uA} -setup {
+    set saved_scale [array get ::env SIGNOFF_IBIAS_SCALE]
+    set ::env(SIGNOFF_IBIAS_SCALE) 0.97
+} -body {
+    lindex [split [whole::front_loads] \n] 2
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_IBIAS_SCALE)
+    array set ::env $saved_scale
+} -result {isensor_corner ibias 0 -3e-07}
+
 # sensor bias
 
 test whole-ibias-nominal {nominal current without the corner parameter} -setup {

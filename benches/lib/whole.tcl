@@ -121,50 +121,17 @@ proc whole::span_deck {trim} {
     return [join $lines \n]
 }
 
-# The loop alone, loaded by the column's captures: from power-up at the
-# default reltol, or held on from a control pair at 1e-4, which the pump's
-# charge per pulse needs to settle within a few ps of the true lock point.
-proc whole::lock_deck {{control {}}} {
-    if {[llength $control]} {
-        lassign $control vcp vcn
-        set lines [list [preamble "loop lock held on from $vcp V and $vcn V" {spice/dll.spice build/logic/column_front_load.spice}]]
-        lappend lines [driven start [windows {{0 1e-3}}]]
-        set stop 0.2e-6
-        set settings [list "option reltol=1e-4" ".ic v(vcp)=$vcp v(vcn)=$vcn"]
-    } else {
-        # supply, sensor current and start as in dll_lock, whose loop locks about 0.3 us after start
-        set current [format %.6g [expr {10e-6 * [ibias_scale]}]]
-        set lines [list [string map [list "vsupply vdd 0 dc \{vdd\}" "vsupply vdd 0 pwl(0 0 50n 0 250n \{vdd\})" \
-            "isensor ibias vss $current" "isensor ibias vss pwl(0 0 250n $current)"] \
-            [preamble "loop lock from power-up" {spice/dll.spice build/logic/column_front_load.spice}]]]
-        lappend lines [driven start [windows {{500e-9 1e-3}}]]
-        set stop 1.3e-6
-        set settings {}
+# column_front's input cells on ref and the taps as the row has them, for the
+# open-loop lock search, and the sensor current of the corner where it is not
+# the search's own 10 uA
+proc whole::front_loads {} {
+    variable root
+    set lines [list ".include $root/build/logic/column_front_load.spice" \
+        "xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load"]
+    set scale [ibias_scale]
+    if {$scale != 1} {
+        lappend lines "isensor_corner ibias 0 [format %.6g [expr {10e-6 * ($scale - 1)}]]"
     }
-    lappend lines [reference_clock] [trim_levels trim 32]
-    lappend lines [driven ramp_rst [windows {{0 1e-3}}]]
-    lappend lines \
-        "xdll ref_clk start ibias ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7" \
-        "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vcp vcn vdd vss dll" \
-        "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst vss ramp ibias vdd vss ramp_gen" \
-        "xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load" \
-        ".csparam half=\{vdd / 2\}" \
-        {*}[lrange $settings 1 end] \
-        ".control" \
-        "set num_threads=1" \
-        "save v(vcp) v(vcn) v(ref) v(tapn7)" \
-        {*}[lrange $settings 0 0] \
-        "tran 0.1n $stop" \
-        "meas tran vcp_end find v(vcp) at=$stop" \
-        "meas tran vcn_end find v(vcn) at=$stop" \
-        "meas tran tapn7_edge when v(tapn7)=\$&half rise=last" \
-        "meas tran ref_edge when v(ref)=\$&half rise=last" \
-        {let lock_offset = (tapn7_edge - ref_edge) * 1e12} \
-        {echo "vcp_locked = $&vcp_end"} \
-        {echo "vcn_locked = $&vcn_end"} \
-        {echo "lock_offset_ps = $&lock_offset"} \
-        "rusage time" \
-        ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -254,21 +221,40 @@ proc whole::cpu_seconds {text} {
     return $seconds
 }
 
-# the loop's lock alone, from power-up and then held on; returns the control pair
-proc whole::lock {} {
-    global env
-    set control {}
-    foreach stage {lock lock_held} {
-        set deck [ngspice::write $env(SIGNOFF_DIR)/$stage.sp [lock_deck $control]]
-        set text [ngspice::run $deck $env(SIGNOFF_DIR)/$stage.log]
-        lassign [ngspice::require [ngspice::figures $text] vcp_locked vcn_locked lock_offset_ps] vcp vcn offset
-        set offset [edge_offset 0 [expr {$offset * 1e-12}]]
-        puts "$stage: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, last edge offset\
-            [format %.1f $offset] ps, [format %.0f [cpu_seconds $text]] CPU s"
-        if {abs($offset) > 1000} {error "the loop is not locked at the end of $stage"}
-        set control [list $vcp $vcn]
+# CPU seconds of the finished child processes, from the text of /proc/self/stat
+proc whole::child_cpu {{text {}}} {
+    if {$text eq ""} {
+        set handle [open /proc/self/stat]
+        set text [read $handle]
+        close $handle
     }
-    return $control
+    set close [string last ")" $text]
+    if {$close < 0} {error "no process status"}
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$close + 1}] end]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is entier -strict $user] || ![string is entier -strict $system]} {
+        error "no child times in the process status"
+    }
+    return [expr {($user + $system) / 100.0}]
+}
+
+# CPU seconds a command's children took, printed with its stage name; returns the command's result
+proc whole::staged {stage command} {
+    set before [child_cpu]
+    set result [uplevel 1 $command]
+    puts "$stage: [format %.0f [expr {[child_cpu] - $before}]] CPU s"
+    return $result
+}
+
+# The loop's control pair from the open-loop search for zero net pump charge,
+# with the row's loads on the taps. The row starts within 10 ps of ref from it
+# at tt, so no closed-loop settling follows.
+proc whole::lock {} {
+    set before [child_cpu]
+    lassign [lock::control [front_loads] lock] vcp vcn offset
+    puts "lock: vcp [format %.4f $vcp] V, vcn [format %.4f $vcn] V, tapn7 [format %.1f $offset] ps from ref,\
+        [format %.0f [expr {[child_cpu] - $before}]] CPU s"
+    return [list $vcp $vcn]
 }
 
 # one pixel step on the cheap deck, in mV
