@@ -15,10 +15,7 @@ whole column, one row from the locked control pair
 vsupply vdd 0 dc {vdd}
 vground vss 0 0
 vpixel vpix 0 dc {vpix}
-* Device bypass skips the evaluation of devices whose terminals have not moved
-* since the last iteration. It took a third off a 150 ns stretch of this row
-* at the same number of timepoints.
-.option klu bypass=1
+.option klu
 
 * sensor bias: 10 uA drawn from the IP's diode
 isensor ibias vss {10u * ibias_scale}

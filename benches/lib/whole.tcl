@@ -15,9 +15,8 @@ proc whole::preamble {title files} {
     }
     lappend lines "vsupply vdd 0 dc \{vdd\}" "vground vss 0 0" "vpixel vpix 0 dc \{vpix\}"
 
-    # KLU gave the same span code as the default solver in 0.65 of the time; device
-    # bypass as in the row
-    lappend lines ".option klu bypass=1"
+    # KLU gave the same span code as the default solver in 0.65 of the time
+    lappend lines ".option klu"
 
     # sensor bias: 10 uA drawn from the IP's diode
     lappend lines "isensor ibias vss [format %.6g [expr {10e-6 * [ibias_scale]}]]" "rsensor ibias vss 100meg"
