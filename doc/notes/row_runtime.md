@@ -1,0 +1,64 @@
+# Cost of the whole-column rows
+
+The cds and transfer benches convert one row of the whole column (loop, ramp generator, comparator, calibration switches, pixel, column_front's input cells as transistors, and the logic in Icarus). Before the row they search the trim on the calibration span, find the loop's control pair, and search the photodiode drop that gives the target step on the cheap pixel deck. Every stage prints its CPU seconds in the bench's command log.
+
+| Stage | Runs | What it gives |
+|---|---|---|
+| trim_search | 6 or 7 span conversions, 3.95 us each | trim and span_code |
+| lock | one open-loop search (`lock::control`) | vcp and vcn of zero net pump charge, tapn7 offset |
+| drop_search | 3 or 4 pixel decks, 4.2 us each | photodiode drop |
+| row | one whole-column run to 4.15 us (cds), two at once (transfer) | code, ideal code, offsets, supply current |
+
+## Control pair
+
+The control pair is taken from the open-loop search that phase_spacing uses. The search holds vcp and vcn apart by a source, at the common mode of the pump's reference, and finds the difference at which pfd and charge_pump put no net charge on the filter over a period at reltol 1e-4. column_front's input cells are placed on ref and the taps (build/logic/column_front_load.spice), as in the row. A corner whose sensor current is not the nominal 10 uA adds the difference as a second source on ibias.
+
+The lock from power-up (3 us at the default reltol) and the 0.2 us run held at reltol 1e-4 that followed it are no longer used. The row started 7.8 ps from ref (tapn7 against ref at the first edge after pix_rst) from the searched pair alone, so the held run was dropped.
+
+## Filter held until start
+
+The first tt row on the merged charge_pump (before the changes below) started 591 ps from ref and failed its start offset. The row starts from `.ic` values on vcp and vcn, but the controller keeps start low until the first reference edge after reset release (about 35 ns), and while start is low the pump's preset switches pull the filter towards the preset ladder. With the 17 kohm ladder units this is a large part of the distance to the presets, and the loop does not recover in the ten cycles before pix_rst. The row now holds vcp and vcn at the searched pair through a bench switch that opens when start rises. In a real sensor the loop locks during the controller's LOCK wait, which the row replaces by the searched pair.
+
+## Where the row's CPU goes
+
+A 150 ns stretch of the tt row was run with `rusage all` (scratch decks built from the tt run's netlist with the current charge_pump, 22 Dec 2026, extracted dll_core). It took 2936 accepted and 960 rejected timepoints, about 20 accepted timepoints a nanosecond, and 4.7 Newton iterations a timepoint. Device evaluation (matrix load) took 78 % of the analysis time, and the factor and solve 14 %. The step is set by the truncation error at the line's sixteen edges a period, not by the maximum step.
+
+| Variant of the 150 ns stretch | Accepted | Rejected | CPU s | Used |
+|---|---|---|---|---|
+| as in the row (KLU, trapezoidal, default reltol) | 2936 | 960 | 73 | yes |
+| maximum step 1 ns instead of 0.1 ns | 2924 | 1125 | 77 | no, no change |
+| taps not passed to the logic | 2933 | 988 | 63 | no, measurement only |
+| device bypass | 2934 | 999 | 47 | no, see below |
+| device bypass and Gear integration | 4576 | 1932 | 73 | no |
+
+CPU times on the shared host scatter by about 15 % between runs of the same deck. The taps' crossings into the co-simulation do not add timepoints, so the event bridges cost little. Device bypass saved a third at the same timepoints, but in the span conversions at slow_cold it skipped the comparator's reset crossing (the reset conversion stopped together with the signal one, at 3.74 us, and trim 16 had no reset stop at all), so it is not used in any deck of these benches.
+
+The cuts kept are the lock (732 s and 126 s at tt replaced by one open-loop search of about 230 s with the column's loads) and the row's end, which is now 4.15 us because code_valid rises 407 reference cycles after reset release, at 4.106 us.
+
+## Results
+
+All runs are from 22 Dec 2026 on the extracted dll_core. The tt row before these changes was `signoff sim signoff/haytap.toml cds --corner tt --out build/runs/cds.tt`, with the lock from power-up and the held lock, and with charge_pump before the preset ladder change. The slow_cold and fast_hot rows are `signoff sim signoff/haytap.toml cds --corner CORNER --out build/runs/cds.CORNER` on the benches described here.
+
+| Figure | tt, before | slow_cold | fast_hot |
+|---|---|---|---|
+| trim | 28 | 53 | 8 |
+| span_code | 3066.34 | 3071.66 | 3057.80 |
+| step_drop (V) | 0.3888 | 0.5170 | 0.3783 |
+| lock offset from the search (ps) | | 17.6 | no result |
+| step_mv | 150.982 | running | running |
+| code | 768 | running | running |
+| ideal_code | 773.03 | running | running |
+| code_error_lsb | 5.028 | running | running |
+| row_start_offset_ps | -591.0 | running | running |
+| row_end_offset_ps | 0.0 | running | running |
+
+| Stage (CPU s) | tt, before | slow_cold | fast_hot |
+|---|---|---|---|
+| trim_search | 6 conversions of about 60 | 583 | 452 |
+| lock | 732 and 126 | 233 | failed after about 280 |
+| drop_search | 51 | 105 | 93 |
+| row | 2450 | running | running |
+
+At fast_hot the open-loop search did not finish. Its Newton steps on the pump charge overshot in turn (tapn7 435, 80, -93, -30, 32, 14 and 3.4 ps from ref) and the search stopped at its limit of six steps, 1.8e-17 C from zero at a control difference of -0.12880 V, so the bench failed before its row. The fast_hot row in the table was run by hand from that last pair (vcp 0.9856 V, vcn 1.1144 V at the pump's common mode of 1.05 V), with the bench's own drop search and row (build/runs/manual.fast_hot).
+
+A row costs about 41 CPU-minutes at tt, well above the 15 CPU-minutes a row may take, and the four rows of cds and transfer alone are above the rows' 60 CPU-minute share of CI. The row's cost is device evaluation at the line's edge rate over 4.1 us, which the settings above do not reduce without losing the comparator's crossings.
