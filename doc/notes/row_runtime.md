@@ -45,20 +45,22 @@ All runs are from 22 Dec 2026 on the extracted dll_core. The tt row before these
 | span_code | 3066.34 | 3071.66 | 3057.80 |
 | step_drop (V) | 0.3888 | 0.5170 | 0.3783 |
 | lock offset from the search (ps) | | 17.6 | no result |
-| step_mv | 150.982 | running | running |
-| code | 768 | running | running |
-| ideal_code | 773.03 | running | running |
-| code_error_lsb | 5.028 | running | running |
-| row_start_offset_ps | -591.0 | running | running |
-| row_end_offset_ps | 0.0 | running | running |
+| step_mv | 150.982 | 150.904 | not finished |
+| code | 768 | 4095 | not finished |
+| ideal_code | 773.03 | 772.63 | not finished |
+| code_error_lsb | 5.028 | 3322.372 | not finished |
+| row_start_offset_ps | -591.0 | 11.0 | not finished |
+| row_end_offset_ps | 0.0 | -30.0 | not finished |
 
 | Stage (CPU s) | tt, before | slow_cold | fast_hot |
 |---|---|---|---|
 | trim_search | 6 conversions of about 60 | 583 | 452 |
 | lock | 732 and 126 | 233 | failed after about 280 |
 | drop_search | 51 | 105 | 93 |
-| row | 2450 | running | running |
+| row | 2450 | 2658 | not finished |
 
 At fast_hot the open-loop search did not finish. Its Newton steps on the pump charge overshot in turn (tapn7 435, 80, -93, -30, 32, 14 and 3.4 ps from ref) and the search stopped at its limit of six steps, 1.8e-17 C from zero at a control difference of -0.12880 V, so the bench failed before its row. The fast_hot row in the table was run by hand from that last pair (vcp 0.9856 V, vcn 1.1144 V at the pump's common mode of 1.05 V), with the bench's own drop search and row (build/runs/manual.fast_hot).
 
-A row costs about 41 CPU-minutes at tt, well above the 15 CPU-minutes a row may take, and the four rows of cds and transfer alone are above the rows' 60 CPU-minute share of CI. The row's cost is device evaluation at the line's edge rate over 4.1 us, which the settings above do not reduce without losing the comparator's crossings.
+The slow_cold row fails cds_step. It started 11.0 ps from ref and ended 30.0 ps from it, but its code is 4095, the top of the range, against an ideal code of 772.63 from a settled step of 150.904 mV, so the column gave no valid conversion of the step at slow_cold. The cause has not been found yet. The fast_hot row had not finished when this note was written.
+
+A row costs 41 CPU-minutes at tt and 44 at slow_cold, well above the 15 CPU-minutes a row may take, and the four rows of cds and transfer alone are above the rows' 60 CPU-minute share of CI. The row's cost is device evaluation at the line's edge rate over 4.1 us, which the settings above do not reduce without losing the comparator's crossings.
