@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic gds test check row plots layout_plot clean contributions crossings
+.PHONY: all netlists logic gds test check row plots layout_plot clean contributions crossings trim_crossings
 
 all: netlists logic gds
 
@@ -65,6 +65,10 @@ CROSSING_BENCHES := dll_range cp_loop relock comparator_noise comparator_delay a
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_passives_low fast_hot_passives_high
 
 crossings: $(CROSSING_BENCHES:%=crossing-%)
+
+# the trim search with the sensor current 3 % off, at the corner where it hurts most
+trim_crossings:
+	$(MAKE) crossing-trim_search CROSSING_CORNERS="slow_cold_ibias_low fast_hot_ibias_high"
 
 # every corner runs even when an earlier one fails, and the target fails after
 crossing-%: all

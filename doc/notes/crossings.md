@@ -49,3 +49,14 @@ The relock deck at slow_cold_passives_low was also run on to 3.2 us (2026-12-22,
 The common-mode loop of charge_pump is closed only while a pump pulse is high, which at lock is the detector's reset pulse (about 230 ps at tt) in each 10 ns period. After the stop its correction therefore comes in short pulses, and at the slow, low-supply crossings the pair needs well over 1 us to return to its reference. The error is taken to be the loop's lag behind that drift, since with the common mode held at its reference the offset is 15.6 ps or less. The row's window (1 to 1.25 us after the return) is too early for these crossings. charge_pump was not changed. The case is listed here for the block's next revision.
 
 The same lag appears at the sign-off corner slow_cold. `signoff sim signoff/haytap.toml relock --corner slow_cold` (2026-12-22, extracted dll_core, with the 17 kohm preset ladder) gave phase_error_ps = 59 and relock_time_us = 1.22, so relock_phase_error misses there and stands in signoff/pending. The same run at fast_hot gave 2 ps (relock in 0.51 us). dll_lock at slow_cold ends with the common mode still 50 mV below its reference and tapn7 40 ps early (note on the loop lock).
+
+## Trim search with the sensor current 3 % off
+
+The sensor's bias current may be 3 % off its 10 uA. The ramp is slowest with the current low at slow_cold and fastest with it high at fast_hot, so the trim search of cds was run alone at those two pairings (`make trim_crossings`, the bench trim_search on benches/crossings.toml, 2026-12-22, schematic netlists). Each span conversion converts vcal_lo against vcal_hi, and the search aims at a span code of 3072.
+
+| Corner | ibias | Trim | Span code | Span code at the neighbouring trims |
+|---|---|---|---|---|
+| slow_cold_ibias_low | 9.7 uA | 58 | 3072.5 | 3109.7 at 56, 3054.2 at 59 |
+| fast_hot_ibias_high | 10.3 uA | 5 | 3064.4 | 3097.2 at 4, 3032.1 at 6 |
+
+Both searches end inside the 6-bit range, with 5 codes to spare at each end, and within one trim step (about 18 to 33 LSB) of the target.
