@@ -218,20 +218,32 @@ a case needed one.
      - The loop-alone decks of cds and transfer ran at the default reltol
        and handed over a loop whose tapn7 edge stood 103, -122 and -6 ps
        from the reference at tt, slow_cold and fast_hot.
-     - L4_FIX
+     - The rows take the control pair from the open-loop search that
+       phase_spacing uses (no net pump charge at reltol 1e-4, column_front's
+       input cells on the taps), and hold the filter at that pair until start
+       rises, because the pump's presets otherwise pull it off lock during
+       reset. The row then runs at the default reltol.
      - ``cds`` and ``transfer`` print the start offset and fail above 40 ps.
    * - L5
      - serious
      - A whole-column row cost about 45 CPU-minutes, and the clean-clone CI
        run about 390 CPU-minutes and 71 minutes on 8 cores, three quarters
        of a row in column_front's hd transistors.
-     - L5_FIX
+     - column_front's logic runs in the Icarus co-simulation with its input
+       cells kept as transistor loads on ref, the taps and stop, and its
+       transistor timing is held by ``front_stop`` and ``line_stop`` at every
+       corner. The lock from power-up in the rows became the open-loop search.
+       A row still costs about 41 to 44 CPU-minutes, mostly device evaluation
+       at the line's edge rate, so the budget stays open (``ci_budget`` in
+       ``signoff/pending``; note on the cost of the whole-column rows).
      - The CPU-minutes of each bench in the README's bench table.
    * - L6
      - moderate
      - The cds bench fixed the photodiode's charge, so the slow_cold row
        applied a 95.7 mV step instead of 150 mV.
-     - L6_FIX
+     - The bench searches the photodiode drop on a deck of the pixel and column
+       line alone until the step on col is within 3 mV of 150 mV, and fails
+       a row whose step is further off.
      - ``cds`` prints ``step_mv`` at every corner.
    * - L7
      - serious
