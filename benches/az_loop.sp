@@ -28,7 +28,7 @@ iinjp 0 x1.fbp dc 0 ac 0
 
 .control
 set num_threads=1
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 op
 set extreme_low = 1e30
 set extreme_high = -1e30

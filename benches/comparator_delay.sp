@@ -31,7 +31,7 @@ cstop stop 0 5f
 
 .control
 set num_threads=1
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 save v(col) v(ramp) v(stop)
 set extreme_low = 1e30
 set extreme_high = -1e30

@@ -29,7 +29,7 @@ rdcn x1.fbp x1.sn 1g noisy=0
 
 .control
 set num_threads=1
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 save all
 
 op

@@ -42,7 +42,7 @@ iinject 0 xpump.cmfb_gate dc 0 ac 0
 
 .control
 set num_threads=1
-set dll_lib = $ROOT/benches/lib
+setcs dll_lib = $ROOT/benches/lib
 set extreme_low = 1e30
 set extreme_high = -1e30
 

@@ -85,7 +85,7 @@ xcount1 ref vss vss vss vss vdd vdd count1 sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-set dll_lib = $ROOT/benches/lib
+setcs dll_lib = $ROOT/benches/lib
 save v(ref) v(tapn7) v(vcp) v(vcn) i(vmeter)
 
 * At the default reltol the 250 ps pump pulses are integrated with a charge error that

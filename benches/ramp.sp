@@ -54,7 +54,7 @@ xcmp col ramp az stop cbias vdd vss comparator
 
 .control
 set num_threads=1
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 save v(ramp) v(vddr) i(vddramp) i(vhold)
 
 * code 32

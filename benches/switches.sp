@@ -39,7 +39,7 @@ rshunt2 ibias2 0 100meg
 
 .control
 set num_threads=1
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 set extreme_low = 1e30
 set extreme_high = -1e30
 

@@ -2,7 +2,7 @@ lowest and highest of a list folded in the given order
 v1 a 0 1
 r1 a 0 1k
 .control
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 op
 set extreme_low = 1e30
 set extreme_high = -1e30

@@ -4,7 +4,7 @@ vfb fb 0 pwl(FB_WAVE)
 rref ref 0 1k
 rfb fb 0 1k
 .control
-set dll_lib = $ROOT/benches/lib
+setcs dll_lib = $ROOT/benches/lib
 tran 20p END_TIME 0 20p
 set lock_ref = "v(ref)"
 set lock_fb = "v(fb)"

@@ -9,7 +9,7 @@ vp a b dc 0 ac 0
 ip 0 b dc 0 ac 0
 rl b 0 10k
 .control
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 alter @vp[acmag] = 1
 ac dec 100 1k 10g
 set tian_voltage_plot = $curplot

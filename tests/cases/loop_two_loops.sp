@@ -20,7 +20,7 @@ vpb ab bb dc 0 ac 0
 ipb 0 bb dc 0 ac 0
 rlb bb 0 1meg
 .control
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 set extreme_low = 1e30
 set extreme_high = -1e30
 foreach loop ORDER

@@ -7,7 +7,7 @@ eplus p 0 a 0 GAIN_PLUS
 eminus m 0 a 0 GAIN_MINUS
 rout p pout 1k
 .control
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 set referred_plus = PLUS
 set referred_minus = MINUS
 set referred_source = SOURCE

@@ -3,7 +3,7 @@ slope windows of a two-slope ramp
 v1 a 0 pwl(0 0 1m 0 2.66667m 0.5 4.31683m 1.0)
 r1 a 0 1k
 .control
-set column_lib = $ROOT/benches/lib
+setcs column_lib = $ROOT/benches/lib
 tran 1u 4.5m
 set slope_of = "v(SIGNAL)"
 set slope_from = 0.1
