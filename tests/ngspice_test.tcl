@@ -37,3 +37,18 @@ test ngspice-check-error {a simulator error line is refused} -body {
     ngspice::write $dir/failed.log "Error: no such vector code_valid\n"
     ngspice::check failed $dir/failed.log
 } -returnCodes error -match glob -result {*no such vector*}
+
+test ngspice-check-image {a co-simulation image that does not open is refused} -body {
+    set dir [file join $::root build tests]
+    file mkdir $dir
+    ngspice::write $dir/image.log "/runs/column_logic.vvp: Unable to open input file.\nreset_level_v = 0.77\n"
+    ngspice::check image $dir/image.log
+} -returnCodes error -match glob -result {*Unable to open input file*}
+
+test ngspice-run-folder {a deck runs in its own folder, so a relative file beside it is found} -body {
+    set dir [file join $::root build tests run_folder]
+    file mkdir $dir
+    ngspice::write $dir/beside.inc "r1 a 0 1k\n"
+    ngspice::write $dir/folder.sp "folder\nv1 a 0 1\n.include beside.inc\n.control\nop\nlet current_ma = -i(v1) * 1e3\necho \"current_ma = \$&current_ma\"\n.endc\n.end\n"
+    ngspice::figures [ngspice::run $dir/folder.sp $dir/folder.log]
+} -result {current_ma 1}

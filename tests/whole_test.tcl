@@ -28,7 +28,7 @@ test whole-fill-values {parameters and the image are set, models and cells follo
 } -body {
     set text [whole::fill [read_case row_template.sp] {trim 27 vcp_start 0.8123 pd_drop 0.41} /runs/column_logic.vvp]
     set lines [split $text \n]
-    list [join [lrange $lines 0 5] |] [lindex $lines 6] [regexp {sim_args=\["/runs/column_logic.vvp"\]} $text]
+    list [join [lrange $lines 0 5] |] [lindex $lines 6] [regexp {sim_args=\["column_logic.vvp"\]} $text]
 } -cleanup {
     array set ::env [array get saved_signoff]
 } -result [list {row template|.include /runs/header.spice|.include /runs/cells.spice|.param trim=27|.param vcp_start=0.8123|.param pd_drop=0.41} ".include $::root/benches/pixel.spice" 1]

@@ -75,7 +75,7 @@ namespace eval logic {
             "ainputs \[[join $inputs]\] \[[join $digital_in]\] ${name}_sense" \
             ".model ${name}_sense adc_bridge in_low=$threshold in_high=$threshold rise_delay=10p fall_delay=10p" \
             "alogic \[[join [lreverse $digital_in]]\] \[[join [lreverse $digital_out]]\] ${name}_icarus" \
-            ".model ${name}_icarus d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp]\"\] delay=300p" \
+            ".model ${name}_icarus d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=300p" \
             "aoutputs \[[join $digital_out]\] \[[join $bridged]\] ${name}_drive" \
             ".model ${name}_drive dac_bridge out_low=0 out_high=$vdd out_undef=$threshold t_rise=100p t_fall=100p" \
             {*}$lines \

@@ -1,8 +1,11 @@
 namespace eval ngspice {}
 
 # run one deck in batch mode, return its log; any simulator error is fatal
+# ngspice runs in the deck's folder, because it lowers the case of a path in a model
+# string such as d_cosim's sim_args, so an Icarus image is named relative to the deck
 proc ngspice::run {deck log} {
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set log [file normalize $log]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] [file tail $deck] > $log 2>@1} message]
     if {$status} {
         error "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]"
     }
@@ -16,7 +19,7 @@ proc ngspice::check {name log} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|\merror:|error on line|simulation\(s\) aborted|timestep too small|^doAnalyses:} $line]} {
+        if {[regexp -nocase {^\s*error\M|\merror:|error on line|simulation\(s\) aborted|timestep too small|^doAnalyses:|unable to open input file} $line]} {
             error "ngspice reported on $name: [string trim $line]"
         }
     }

@@ -157,7 +157,7 @@ proc whole::fill {template values image} {
         set count [regsub -all -line "^\\.param $name=\\S+\$" $template ".param $name=$value" template]
         if {$count != 1} {error "the deck has $count lines for parameter $name"}
     }
-    if {[regsub -all {sim_args=\["[^"]*"\]} $template "sim_args=\[\"[file normalize $image]\"\]" template] != 1} {
+    if {[regsub -all {sim_args=\["[^"]*"\]} $template "sim_args=\[\"[file tail $image]\"\]" template] != 1} {
         error "the deck has no single Icarus image"
     }
     if {![regexp {^([^\n]*)\n(.*)$} $template -> title body]} {error "the deck has no title"}
@@ -297,9 +297,9 @@ proc whole::edge_offset {ref_time tapn7_time {period 10e-9}} {
 proc whole::start_row {name trim control pd_drop image stop_time} {
     global env
     set deck [ngspice::write $env(SIGNOFF_DIR)/$name.sp [row_deck $trim $control $pd_drop $image $stop_time]]
-    set log $env(SIGNOFF_DIR)/$name.log
+    set log [file normalize $env(SIGNOFF_DIR)/$name.log]
     file delete $log.status
-    exec sh -c "ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$log.status'" &
+    exec sh -c "cd '[file dirname $deck]' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.status'" &
     return [list $deck $log]
 }
 
