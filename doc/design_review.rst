@@ -186,7 +186,9 @@ a case needed one.
        were widened for the heavier line input. The table and the attempts
        are in the note on the delay line.
      - ``phase_spacing``, 30 samples at both ref_clk duty limits, every
-       corner.
+       corner. On the extracted line the worst of 30 is 164.6, 188.75 and
+       158.7 ps at tt, slow_cold and fast_hot, so slow_cold still misses
+       and stands open in ``signoff/pending``.
    * - L2
      - serious
      - The pump's tails and sources stayed on and were only steered between
@@ -199,7 +201,9 @@ a case needed one.
        on the filter, with ref_buf, pfd, charge_pump and dll_core in the
        mismatch sample.
      - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
-       ``cp_loop`` in each pulse state.
+       ``cp_loop`` in each pulse state. The worst offsets of 30 samples are
+       41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot, so the row is
+       still open.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a
@@ -299,3 +303,15 @@ a case needed one.
        pulses. It is listed in ``signoff/pending``.
      - ``relock`` and ``dll_lock`` at every corner; the crossings in the
        note on the crossings.
+   * - L13
+     - serious
+     - A clean clone under a path with capitals voided dll_lock, relock,
+       cp_loop, the comparator benches, ramp and switches (ngspice lowers
+       the case of a ``set`` value, which held the library path) and every
+       whole-column row (the co-simulation image in d_cosim's sim_args was
+       lowered too, and ngspice went on without the logic).
+     - The decks keep the library path with ``setcs``. ngspice runs in its
+       deck's folder and names the image relative to it, and a log that
+       says an input file did not open fails the run.
+     - ``tests/ngspice_test.tcl`` (a log with an image that did not open);
+       the benches run from a clone under /tmp/UpCase2.
