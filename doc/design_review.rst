@@ -315,3 +315,12 @@ a case needed one.
        says an input file did not open fails the run.
      - ``tests/ngspice_test.tcl`` (a log with an image that did not open);
        the benches run from a clone under /tmp/UpCase2.
+   * - L14
+     - serious
+     - The whole-column row at slow_cold reads code 4095 (saturated) for a
+       150.9 mV step whose ideal code is 772.8, in two runs, while the loop
+       stays within 30 ps of lock and the tt and fast_hot rows read within
+       5.2 and 7.9 LSB.
+     - Open: the comparator's stop was not saved in those runs, and the cause
+       is not found. It is listed in ``signoff/pending``.
+     - ``cds`` at slow_cold.

@@ -64,3 +64,17 @@ At fast_hot the open-loop search did not finish. Its Newton steps on the pump ch
 The slow_cold row fails cds_step. It started 11.0 ps from ref and ended 30.0 ps from it, but its code is 4095, the top of the range, against an ideal code of 772.63 from a settled step of 150.904 mV, so the column gave no valid conversion of the step at slow_cold. The cause has not been found yet. The fast_hot row had not finished when this note was written.
 
 A row costs 41 CPU-minutes at tt and 44 at slow_cold, well above the 15 CPU-minutes a row may take, and the four rows of cds and transfer alone are above the rows' 60 CPU-minute share of CI. The row's cost is device evaluation at the line's edge rate over 4.1 us, which the settings above do not reduce without losing the comparator's crossings.
+
+## Rows with the searched pair
+
+`signoff sim signoff/haytap.toml cds --corner CORNER` and `transfer --corner tt` from a clean clone under /tmp/UpCase2 (22 Dec 2026, extracted dll_core, four rows side by side on 8 cores):
+
+| Run | trim | step_mv | code | ideal_code | error (LSB) | start / end offset (ps) | CPU s: trim, lock, drop, row |
+|---|---|---|---|---|---|---|---|
+| cds tt | 28 | 151.005 | 768 | 773.15 | 5.15 | -9 / -20 | 581, about 130, 59, 2261 |
+| cds slow_cold | 53 | 150.930 | 4095 | 772.76 | 3322 (fails) | 11 / -30 | 690, 81, 77, 2286 |
+| cds fast_hot | 8 | 150.950 | 765 | 772.86 | 7.86 | 4 / 10 | 561, about 280, 58, 2297 |
+| transfer tt, dark | 28 | -8.22 | -43 | -42.09 | 0.91 | -11 / | 2211 (row) |
+| transfer tt, bright | 28 | 154.02 | 784 | 788.58 | 4.58 | / -20 | 2277 (row) |
+
+The transfer rows give 0.831 mW for the loop and one column. The slow_cold row saturates in both runs of it, and its cause is not found.
