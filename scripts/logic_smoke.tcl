@@ -22,11 +22,14 @@ for {set bit 0} {$bit < 13} {incr bit} {
     lappend code_terms "(code_bit$bit gt 0.9) * $weight"
 }
 
+# the co-simulation names its image relative to the deck
+file copy -force $root/build/logic/haytap_logic.vvp $work/haytap_logic.vvp
+
 set deck [open $work/smoke.sp w]
 puts $deck "haytap_logic co-simulation smoke run
 .lib $pdk/libs.tech/combined/sky130.lib.spice tt
 .include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-[logic::wrapper $vdd $root/build/logic/haytap_logic.vvp]
+[logic::wrapper $vdd $work/haytap_logic.vvp]
 
 vsupply vdd 0 $vdd
 vground vss 0 0
