@@ -89,8 +89,12 @@ proc whole::reference_clock {{delay 5e-9}} {
 # the ramp generator, comparator and calibration switches converting the
 # calibration span (vcal_hi at the auto-zero, vcal_lo as the signal) at one trim;
 # the column line and its load are attached with no row selected
+#
+# The stops are read at the comparator, so column_front stays disarmed with ref
+# and the taps low, and only its input cells are kept as the load on stop: the
+# whole cell gave the same stops to 1 ps at slow_cold trim 53 in 1.8 times the CPU.
 proc whole::span_deck {trim} {
-    set lines [list [preamble "span conversion at trim $trim" {spice/column.spice benches/pixel.spice}]]
+    set lines [list [preamble "span conversion at trim $trim" {build/logic/column_front_load.spice benches/pixel.spice}]]
     lappend lines [references] [trim_levels trim $trim]
     lappend lines [driven az [windows {{0 400e-9}}]]
     lappend lines [driven ramp_rst [windows {{0 100e-9} {440e-9 460e-9} {760e-9 1060e-9}}]]
@@ -99,20 +103,20 @@ proc whole::span_deck {trim} {
     lappend lines [driven cal_lo [windows {{770e-9 3940e-9}}]]
     lappend lines \
         "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run ramp ibias vdd vss ramp_gen" \
-        "xcolumn col ramp az cal_hi cal_lo vcal_hi vcal_lo vss vss vss vss vss vss vss vss vss vdd vss" \
-        "+ count0 count1 count2 count3 count4 count5 count6 count7 count8" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bit0cap stopped ibias vdd vss column" \
+        "xcal col cal_hi cal_lo vcal_hi vcal_lo vdd vss cal_switch" \
+        "xcomparator col ramp az stop ibias vdd vss comparator" \
+        "xfront_load vss stop vss vss vss vss vss vss vss vss vss vdd vss column_front_load" \
         "xpixel col vss vss vss vss vpix vdd vss pixel" \
         ".tran 0.5n 3.95u" \
         ".control" \
         "set num_threads=1" \
-        "save v(ramp_run) v(xcolumn.stop)" \
+        "save v(ramp_run) v(stop)" \
         "run" \
         "let signal_stop = -1" \
         "meas tran reset_start when v(ramp_run)=0.9 rise=2" \
         "meas tran signal_start when v(ramp_run)=0.9 rise=3" \
-        "meas tran reset_stop when v(xcolumn.stop)=0.9 rise=1 from=470n" \
-        "meas tran signal_stop when v(xcolumn.stop)=0.9 rise=1 from=1070n" \
+        "meas tran reset_stop when v(stop)=0.9 rise=1 from=470n" \
+        "meas tran signal_stop when v(stop)=0.9 rise=1 from=1070n" \
         {echo "reset_start_s = $&reset_start"} \
         {echo "signal_start_s = $&signal_start"} \
         {echo "reset_stop_s = $&reset_stop"} \
@@ -186,7 +190,7 @@ proc whole::settle_deck {pd_drop image} {
         ".control" \
         "set num_threads=1" \
         "save v(col) v(arm)" \
-        "tran 0.5n 4.2u" \
+        "tran 0.5n 4.5u" \
         "meas tran reset_level find v(col) when v(arm)=\$&half fall=1" \
         "meas tran signal_level find v(col) when v(arm)=\$&half fall=2" \
         {echo "reset_level_v = $&reset_level"} \
@@ -270,8 +274,11 @@ proc whole::settle_step {image pd_drop} {
 }
 
 # The controller and all of the column's logic with a short lock wait, because
-# the whole-column runs start from a locked loop. column_front's clock gate
-# comes from the kit's functional model.
+# the whole-column runs start from a locked loop. The wait still has to cover
+# the ramp generator's settling after the trim loads at reset release: with 8
+# cycles the slow_cold ramp ran fast through the first ramp of the row and its
+# reset crossing fell after the reset window. column_front's clock gate comes
+# from the kit's functional model.
 proc whole::logic_image {} {
     variable root
     global env
@@ -279,7 +286,7 @@ proc whole::logic_image {} {
     set sources [list $kit/primitives.v $kit/sky130_fd_sc_hd.v \
         {*}[lmap name {column_logic haytap_ctrl column_front column_back} {file join $root rtl $name.sv}]]
     return [logic::compile $env(SIGNOFF_DIR)/column_logic.vvp column_logic $sources \
-        {-DFUNCTIONAL -DUNIT_DELAY= -Pcolumn_logic.LOCK_WAIT=8}]
+        {-DFUNCTIONAL -DUNIT_DELAY= -Pcolumn_logic.LOCK_WAIT=40}]
 }
 
 # tapn7's rise against ref's, in ps, folded into the period around zero

@@ -7,7 +7,7 @@ The cds and transfer benches convert one row of the whole column (loop, ramp gen
 | trim_search | 6 or 7 span conversions, 3.95 us each | trim and span_code |
 | lock | one open-loop search (`lock::control`) | vcp and vcn of zero net pump charge, tapn7 offset |
 | drop_search | 3 or 4 pixel decks, 4.2 us each | photodiode drop |
-| row | one whole-column run to 4.15 us (cds), two at once (transfer) | code, ideal code, offsets, supply current |
+| row | one whole-column run to 4.47 us (cds), two at once (transfer) | code, ideal code, offsets, supply current |
 
 ## Control pair
 
@@ -33,7 +33,20 @@ A 150 ns stretch of the tt row was run with `rusage all` (scratch decks built fr
 
 CPU times on the shared host scatter by about 15 % between runs of the same deck. The taps' crossings into the co-simulation do not add timepoints, so the event bridges cost little. Device bypass saved a third at the same timepoints, but in the span conversions at slow_cold it skipped the comparator's reset crossing (the reset conversion stopped together with the signal one, at 3.74 us, and trim 16 had no reset stop at all), so it is not used in any deck of these benches.
 
-The cuts kept are the lock (732 s and 126 s at tt replaced by one open-loop search of about 230 s with the column's loads) and the row's end, which is now 4.15 us because code_valid rises 407 reference cycles after reset release, at 4.106 us.
+The cuts kept are the lock (732 s and 126 s at tt replaced by one open-loop search of about 230 s with the column's loads) and the row's end, which was 4.15 us because code_valid rose 407 reference cycles after reset release, at 4.106 us. The row's lock wait was later raised from 8 to 40 cycles so that the ramp settles after the trim load (note on the reset crossing of the slow_cold row), and the row now ends at 4.47 us.
+
+## Time-step control with the co-simulation
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds XSPICE devices (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the row holds the logic's bridges. The benches without the co-simulation (dll_lock, phase_spacing, the span conversions) run at 7. `set xtrtol=7` restores it.
+
+| Run (22 Dec 2026, extracted dll_core) | Accepted | Rejected | CPU s |
+|---|---|---|---|
+| slow_cold row, first 100 ns, trtol 1 | 1900 | 607 | 58.8 |
+| the same with xtrtol 3 | 1375 | 163 | 36.8 |
+| the same with xtrtol 7 | 1226 | 71 | 33.1 |
+| the same with chgtol 1e-13 and abstol 1e-10 | 1204 | 62 | 43.3 |
+
+The whole tt row of /tmp/UpCase2 at xtrtol 7 took 1327 CPU s against 2261, and read the same code (768). But the step on col came out 0.47 mV larger (151.475 mV), which moves the ideal code by 2.4 LSB, and tapn7's last rise stood 490 ps after ref's against 20 ps before it at trtol 1. At the default reltol the loop's charge is not held at trtol 7, as the loop-alone runs at hand-over had already shown (103 and -122 ps at tt and slow_cold), so xtrtol is not used.
 
 ## Results
 
