@@ -52,6 +52,13 @@ namespace eval lock {
     # first window settles faster than the rest and is never used.
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
+    # A step that moves tapn7 by this much or more is led by one window at an overshooting
+    # control, so that the line arrives settled in the window after it. The first window
+    # after a step sees about 14 % of it at tt (a lag of 0.86), and the rest follows the
+    # settling ratio.
+    variable overshoot_from 10e-12
+    variable lag 0.86
+
     # the most windows one duty may take (22 at most in the 30 tt samples)
     variable most_windows 40
 
@@ -130,6 +137,15 @@ proc lock::control_pair {control level} {
     number $level level
     set common [expr {$level * $common_fraction}]
     return [list [expr {$common + $control / 2.0}] [expr {$common - $control / 2.0}]]
+}
+
+# Lateness change for one window that lands a one-pole line on a step's settled value in the
+# window after it, given the last window's deviation from its settled value
+proc lock::overshoot {change deviation ratio} {
+    variable lag
+    foreach value [list $change $deviation $ratio] {number $value "overshoot input"}
+    if {$ratio <= 0 || $ratio >= 1} {error "settling ratio out of range: $ratio"}
+    return [expr {($change - $ratio ** 2 * $deviation / $lag) / (1.0 - $ratio)}]
 }
 
 # Settling ratio of one period from three windows at one control. The held line settles
@@ -493,8 +509,9 @@ proc lock::settle {channel state} {
     variable reach
     variable still
     variable resolution
-    variable range
     variable most_windows
+    variable overshoot_from
+    variable far
     while {1} {
         lassign [dict get $state estimate] control settled target
         lassign [next_move $settled $target [dict get $state lateness_slope]] move change
@@ -508,23 +525,54 @@ proc lock::settle {channel state} {
             return $state
         }
         set needed [expr {abs($change) < $resolution ? 1 : 2}]
-        if {[dict get $state count] + $needed > $most_windows} {
+
+        # The first window after a step lags the one-pole settling, so a second window still
+        # far from its settled value gives a biased estimate. One more window at the same
+        # control replaces it before the next step.
+        set moving [expr {abs($last - $settled) >= $still}]
+        if {$needed == 2 && $moving && [dict exists $state at_control] && [dict get $state at_control] == 2} {set needed 1}
+        # Beyond 40 ps from ref the gain is poor and the zero comes from a charge line, which
+        # needs windows spread along the way, so no lead window is taken there.
+        set lead [expr {$needed == 2 && abs($change) >= $overshoot_from && abs($target) <= $far}]
+        if {[dict get $state count] + $needed + $lead > $most_windows} {
             error [format "no lock in %d windows: tapn7 settles at %.1f ps, zero charge at %.1f ps, %.5f V" \
                 $most_windows [expr {$settled * 1e12}] [expr {$target * 1e12}] $control]
         }
         if {$needed == 1} {
             set before [dict get $state last]
+            dict incr state at_control
         } else {
+            dict set state at_control 2
             dict set state previous [dict get $state estimate]
-            set control [expr {$control + $move}]
-            if {abs($control) > $range} {
-                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            if {$lead} {
+                lead_window $channel state $control $change [expr {$last - $settled}]
             }
+            set control [expr {$control + $move}]
+            in_range $control
             set before [run_window $channel state $control]
         }
         set after [run_window $channel state $control]
         observe state $control $before $after [expr {$needed == 2}]
     }
+}
+
+proc lock::in_range {control} {
+    variable range
+    if {abs($control) > $range} {
+        error [format "control %.3f V outside the range of %.2f V" $control $range]
+    }
+}
+
+# one window at the overshooting control ahead of a step, its figures not used
+proc lock::lead_window {channel stateName control change deviation} {
+    variable largest_move
+    upvar 1 $stateName state
+    set slope [dict get $state lateness_slope]
+    set move [expr {[overshoot $change $deviation [dict get $state ratio]] / $slope}]
+    set move [expr {max(-2 * $largest_move, min(2 * $largest_move, $move))}]
+    set control [expr {$control + $move}]
+    in_range $control
+    run_window $channel state $control
 }
 
 # The search as the loop takes it, from power-up at the corner's start control, then each
@@ -564,6 +612,7 @@ proc lock::search {channel duties {each {}}} {
                 [settled [lindex $windows end-1 0] [lindex $last 0] $ratio] [target {*}$last]]
             dict set state exact 1
             dict set state last $last
+            dict set state at_control [llength $windows]
         } else {
             # The new duty moves tapn7 at once, so the control steps by the move that puts it
             # back and the zero-charge lateness of the last duty stays the target: the pump
@@ -573,13 +622,15 @@ proc lock::search {channel duties {each {}}} {
             dict set state previous [list $control [expr {$settled + $shift}] $target]
             dict set state trusted $target
             dict set state count 0
-            set control [expr {$control + [duty_move $previous_duty $duty [dict get $state lateness_slope]]}]
-            if {abs($control) > $range} {
-                error [format "control %.3f V outside the range of %.2f V" $control $range]
-            }
+            set move [duty_move $previous_duty $duty [dict get $state lateness_slope]]
+            set last [lindex [dict get $state last] 0]
+            lead_window $channel state $control [expr {-$shift}] [expr {$last - $settled}]
+            set control [expr {$control + $move}]
+            in_range $control
             set before [run_window $channel state $control]
             set after [run_window $channel state $control]
             observe state $control $before $after 1
+            dict set state at_control 2
         }
         set state [settle $channel $state]
         set previous_duty $duty
