@@ -505,3 +505,21 @@ proc lead_case {lead} {
 test lock-lead-lands "a lead window brings the line within a ps of its new value" -body {
     list [lead_case 1] [lead_case 0]
 } -result {0 85}
+
+test lock-power-up-known "windows 1 and 2 of a halving power-up give its settled value from either side" -body {
+    list [format %.1f [expr {[lock::power_up_settled -400e-12 -260e-12 0.5 0.5] * 1e12}]] \
+        [format %.1f [expr {[lock::power_up_settled 400e-12 260e-12 0.5 0.5] * 1e12}]] \
+        [format %.1f [expr {[lock::power_up_settled -400e-12 -260e-12 0.25 0.5] * 1e12}]]
+} -result {-120.0 120.0 -190.0}
+
+test lock-power-up-ratio "a ratio outside 0 to 1 is an error" -body {
+    lock::power_up_settled -400e-12 -260e-12 0.5 1
+} -returnCodes error -result {settling ratio out of range: 1}
+
+test lock-power-up-garbled "a garbled window is an error" -body {
+    lock::power_up_settled -400e-12 {} 0.5 0.5
+} -returnCodes error -match glob -result {power-up value is not a number*}
+
+test lock-first-ratio-corner "a known corner has its power-up share, any other none" -body {
+    list [lock::corner_first_ratio tt] [lock::corner_first_ratio fast_hot] [lock::corner_first_ratio nokit_corner]
+} -result {0.49 0.54 {}}

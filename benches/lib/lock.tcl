@@ -52,6 +52,11 @@ namespace eval lock {
     # first window settles faster than the rest and is never used.
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
+    # The change from power-up window 2 to 3 over that from window 1 to 2, from the same runs
+    # (0.48 to 0.51 in the first five tt samples). At these corners the settled lateness at
+    # power-up is taken from windows 1 and 2 with it, and window 3 is not run.
+    variable first_ratios {tt 0.49 slow_cold 0.45 fast_hot 0.54}
+
     # A step that moves tapn7 by this much or more is led by one window at an overshooting
     # control, so that the line arrives settled in the window after it. The first window
     # after a step sees about 14 % of it at tt (a lag of 0.86), and the rest follows the
@@ -115,6 +120,12 @@ proc lock::start_control {corner} {
     return 0.0
 }
 
+proc lock::corner_first_ratio {corner} {
+    variable first_ratios
+    if {[dict exists $first_ratios $corner]} {return [dict get $first_ratios $corner]}
+    return ""
+}
+
 proc lock::corner_ratio {corner} {
     variable ratios
     if {[dict exists $ratios $corner]} {return [dict get $ratios $corner]}
@@ -158,6 +169,13 @@ proc lock::ratio {first second third} {
         error [format "power-up does not settle as one pole: %.4g, %.4g, %.4g" $first $second $third]
     }
     return $ratio
+}
+
+# settled value from power-up windows 1 and 2, the third being the given share of the way on
+proc lock::power_up_settled {first second share ratio} {
+    foreach value [list $first $second $share $ratio] {number $value "power-up value"}
+    if {$ratio <= 0 || $ratio >= 1} {error "settling ratio out of range: $ratio"}
+    return [expr {$second + $share * ($second - $first) / (1.0 - $ratio)}]
 }
 
 # settled value from two windows at one control
@@ -530,7 +548,7 @@ proc lock::settle {channel state} {
         # far from its settled value gives a biased estimate. One more window at the same
         # control replaces it before the next step.
         set moving [expr {abs($last - $settled) >= $still}]
-        if {$needed == 2 && $moving && [dict exists $state at_control] && [dict get $state at_control] == 2} {set needed 1}
+        if {$needed == 2 && $moving && [dict exists $state stepped] && [dict get $state stepped]} {set needed 1}
         # Beyond 40 ps from ref the gain is poor and the zero comes from a charge line, which
         # needs windows spread along the way, so no lead window is taken there.
         set lead [expr {$needed == 2 && abs($change) >= $overshoot_from && abs($target) <= $far}]
@@ -540,9 +558,9 @@ proc lock::settle {channel state} {
         }
         if {$needed == 1} {
             set before [dict get $state last]
-            dict incr state at_control
+            dict set state stepped 0
         } else {
-            dict set state at_control 2
+            dict set state stepped 1
             dict set state previous [dict get $state estimate]
             if {$lead} {
                 lead_window $channel state $control $change [expr {$last - $settled}]
@@ -599,20 +617,25 @@ proc lock::search {channel duties {each {}}} {
             apply $channel $control
             begin $channel
             set ratio [corner_ratio $corner]
+            set share [corner_first_ratio $corner]
             set windows {}
-            for {set k 0} {$k < ($ratio eq "" ? 4 : 3)} {incr k} {
+            for {set k 0} {$k < ($ratio eq "" ? 4 : ($share eq "" ? 3 : 2))} {incr k} {
                 lappend windows [run_window $channel state $control]
             }
             if {$ratio eq ""} {
                 set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
             }
             set last [lindex $windows end]
+            if {[llength $windows] == 2} {
+                set settled [power_up_settled [lindex $windows 0 0] [lindex $last 0] $share $ratio]
+            } else {
+                set settled [settled [lindex $windows end-1 0] [lindex $last 0] $ratio]
+            }
             dict set state ratio $ratio
-            dict set state estimate [list $control \
-                [settled [lindex $windows end-1 0] [lindex $last 0] $ratio] [target {*}$last]]
+            dict set state estimate [list $control $settled [target {*}$last]]
             dict set state exact 1
             dict set state last $last
-            dict set state at_control [llength $windows]
+            dict set state stepped 0
         } else {
             # The new duty moves tapn7 at once, so the control steps by the move that puts it
             # back and the zero-charge lateness of the last duty stays the target: the pump
@@ -630,7 +653,7 @@ proc lock::search {channel duties {each {}}} {
             set before [run_window $channel state $control]
             set after [run_window $channel state $control]
             observe state $control $before $after 1
-            dict set state at_control 2
+            dict set state stepped 1
         }
         set state [settle $channel $state]
         set previous_duty $duty
