@@ -523,3 +523,36 @@ test lock-power-up-garbled "a garbled window is an error" -body {
 test lock-first-ratio-corner "a known corner has its power-up share, any other none" -body {
     list [lock::corner_first_ratio tt] [lock::corner_first_ratio fast_hot] [lock::corner_first_ratio nokit_corner]
 } -result {0.49 0.54 {}}
+
+test lock-gain-bracket-known "the zero between two sides sits by their charges over each side's gain" -body {
+    format %.2f [expr {[lock::gain_bracket {-14e-12 -40e-18} {-6e-12 36e-18}] * 1e12}]
+} -result -8.29
+
+test lock-gain-bracket-sides "windows on one side, or out of order, bracket nothing" -body {
+    list [lock::gain_bracket {-6e-12 36e-18} {-14e-12 -40e-18}] [lock::gain_bracket {-14e-12 40e-18} {-6e-12 36e-18}] \
+        [lock::gain_bracket {} {-6e-12 36e-18}]
+} -result {{} {} {}}
+
+test lock-gain-bracket-garbled "a garbled window is an error" -body {
+    lock::gain_bracket {-14e-12 x} {-6e-12 36e-18}
+} -returnCodes error -match glob -result {window value is not a number*}
+
+test lock-near-bracket-span "a bracket wider than its span gives no zero, a narrow one does" -body {
+    list [lock::near_bracket {early {-40e-12 -40e-18} late {-6e-12 36e-18} last {-6e-12 36e-18}}] \
+        [format %.2f [expr {[lock::near_bracket {early {-14e-12 -40e-18} late {-6e-12 36e-18} last {-6e-12 36e-18}}] * 1e12}]]
+} -result {{} -8.29}
+
+test lock-near-bracket-zero "a last window of no charge is the zero itself" -body {
+    format %.1f [expr {[lock::near_bracket {last {-3e-12 0}}] * 1e12}]
+} -result -3.0
+
+test lock-settle-both-sides "the model search ends with quiet windows on both sides of its zero" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set state [lock::settle {} [model::state -0.0512 -40e-12]]
+    list [expr {[lindex [dict get $state early] 1] < 0}] [expr {[lindex [dict get $state late] 1] > 0}] \
+        [format %.0f [expr {[lindex [dict get $state estimate] 2] * 1e12}]]
+} -cleanup {
+    set lock::runner $runner_saved
+} -result {1 1 -11}

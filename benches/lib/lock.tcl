@@ -64,6 +64,14 @@ namespace eval lock {
     variable overshoot_from 10e-12
     variable lag 0.86
 
+    # The charge is nearly flat over some ps on the late side of its zero in some samples, so
+    # a target from one side alone can sit 8 ps from the zero. The search ends only with
+    # quiet windows of both signs no more than the bracket span apart, and the zero is then
+    # taken on the line between them. Lacking one side, the target is put the end probe
+    # past the settled lateness, against the charge.
+    variable bracket_span 30e-12
+    variable end_probe 8e-12
+
     # the most windows one duty may take (22 at most in the 30 tt samples)
     variable most_windows 40
 
@@ -495,6 +503,8 @@ proc lock::observe {stateName control before after fresh} {
     }
     set fitted [fitted_target [dict get $state windows] $spread]
     if {$fitted ne ""} {set target $fitted}
+    set inside [near_bracket $state]
+    if {$inside ne ""} {set target $inside}
 
     # probe past a charge that stays on one side
     set side [dict get $state side]
@@ -520,6 +530,34 @@ proc lock::observe {stateName control before after fresh} {
     update_slope state
 }
 
+# Zero of the charge between a quiet window on either side, each {lateness charge}, on a line
+# whose slope changes at the zero from the early gain to the late gain. Returns nothing when
+# the two do not bracket a zero.
+proc lock::gain_bracket {early late} {
+    variable late_gain
+    variable early_gain
+    if {[bracket_target $early $late] eq ""} return
+    set early_distance [expr {-[lindex $early 1] / $early_gain}]
+    set late_distance [expr {[lindex $late 1] / $late_gain}]
+    return [expr {[lindex $early 0] + $early_distance * ([lindex $late 0] - [lindex $early 0]) \
+        / ($early_distance + $late_distance)}]
+}
+
+# zero of the charge between the latest quiet windows of either sign, when they lie within
+# the bracket span of each other, or the last window's lateness when its charge is zero
+proc lock::near_bracket {state} {
+    variable bracket_span
+    if {[dict exists $state last] && [lindex [dict get $state last] 1] == 0} {
+        return [lindex [dict get $state last] 0]
+    }
+    if {![dict exists $state early] || ![dict exists $state late]} return
+    set early [dict get $state early]
+    set late [dict get $state late]
+    set zero [gain_bracket $early $late]
+    if {$zero eq "" || [lindex $late 0] - [lindex $early 0] > $bracket_span} return
+    return $zero
+}
+
 # One duty of the search, stepping from the settled estimate at the present control until a
 # step would move tapn7 by less than the resolution. Each new control is held for two
 # windows, and an estimate not yet taken from two windows at its control gets one more.
@@ -530,6 +568,7 @@ proc lock::settle {channel state} {
     variable most_windows
     variable overshoot_from
     variable far
+    variable end_probe
     while {1} {
         lassign [dict get $state estimate] control settled target
         lassign [next_move $settled $target [dict get $state lateness_slope]] move change
@@ -540,7 +579,10 @@ proc lock::settle {channel state} {
         set quiet [expr {abs($last - $settled) < $still && abs($last) <= $reach}]
         if {[dict exists $state beyond] && [dict get $state beyond]} {set quiet 0}
         if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
-            return $state
+            if {[near_bracket $state] ne ""} {return $state}
+            set sign [expr {[lindex [dict get $state last] 1] > 0 ? -1 : 1}]
+            set target [expr {$settled + $sign * $end_probe}]
+            lassign [next_move $settled $target [dict get $state lateness_slope]] move change
         }
         set needed [expr {abs($change) < $resolution ? 1 : 2}]
 
