@@ -72,6 +72,11 @@ namespace eval lock {
     variable bracket_span 30e-12
     variable end_probe 8e-12
 
+    # The wrap interval from tap7 to tapn0 follows tapn7's lateness about one to one, so the
+    # intervals are read only once the last window is this close to its settled value, or
+    # after two more windows at the final control.
+    variable read_still 2e-12
+
     # the most windows one duty may take (22 at most in the 30 tt samples)
     variable most_windows 40
 
@@ -569,6 +574,7 @@ proc lock::settle {channel state} {
     variable overshoot_from
     variable far
     variable end_probe
+    variable read_still
     while {1} {
         lassign [dict get $state estimate] control settled target
         lassign [next_move $settled $target [dict get $state lateness_slope]] move change
@@ -579,10 +585,16 @@ proc lock::settle {channel state} {
         set quiet [expr {abs($last - $settled) < $still && abs($last) <= $reach}]
         if {[dict exists $state beyond] && [dict get $state beyond]} {set quiet 0}
         if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
-            if {[near_bracket $state] ne ""} {return $state}
-            set sign [expr {[lindex [dict get $state last] 1] > 0 ? -1 : 1}]
-            set target [expr {$settled + $sign * $end_probe}]
-            lassign [next_move $settled $target [dict get $state lateness_slope]] move change
+            if {[near_bracket $state] eq ""} {
+                set sign [expr {[lindex [dict get $state last] 1] > 0 ? -1 : 1}]
+                set target [expr {$settled + $sign * $end_probe}]
+                lassign [next_move $settled $target [dict get $state lateness_slope]] move change
+            } elseif {abs($last - $settled) < $read_still
+                    || ([dict exists $state reading] && [dict get $state reading] >= 2)} {
+                return $state
+            } else {
+                dict incr state reading
+            }
         }
         set needed [expr {abs($change) < $resolution ? 1 : 2}]
 
@@ -603,6 +615,7 @@ proc lock::settle {channel state} {
             dict set state stepped 0
         } else {
             dict set state stepped 1
+            dict set state reading 0
             dict set state previous [dict get $state estimate]
             if {$lead} {
                 lead_window $channel state $control $change [expr {$last - $settled}]
@@ -687,6 +700,7 @@ proc lock::search {channel duties {each {}}} {
             dict set state previous [list $control [expr {$settled + $shift}] $target]
             dict set state trusted $target
             dict set state count 0
+            dict set state reading 0
             set move [duty_move $previous_duty $duty [dict get $state lateness_slope]]
             set last [lindex [dict get $state last] 0]
             lead_window $channel state $control [expr {-$shift}] [expr {$last - $settled}]
