@@ -556,3 +556,18 @@ test lock-settle-both-sides "the model search ends with quiet windows on both si
 } -cleanup {
     set lock::runner $runner_saved
 } -result {1 1 -11}
+
+test lock-settle-read-still "the model search ends with its last window within 1.5 ps of the settled lateness" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set result {}
+    foreach {start deviation} {-0.0712 30e-12 -0.0362 -300e-12} {
+        set state [lock::settle {} [model::state $start $deviation]]
+        lassign [dict get $state estimate] control settled
+        lappend result [expr {abs([lindex [dict get $state last] 0] - $settled) < 1.5e-12}]
+    }
+    set result
+} -cleanup {
+    set lock::runner $runner_saved
+} -result {1 1}
