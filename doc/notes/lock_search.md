@@ -90,3 +90,100 @@ The 30 mismatch samples at tt were run again with `signoff sim signoff/haytap.to
 The lock_offset row is missed at two samples, 9 (41.6 ps early at 50.2 %, 39.1 ps at 49.8 %) and 29 (40.9 ps early), and the phase_spacing row is met at all 30. Twenty-two samples take the same windows as before, sample 18 with a final target 0.7 ps away. Samples 7, 13, 17, 24, 29 and 30 take another path from their eleventh window or later, and their offsets moved by 0.1 to 4.4 ps (sample 24 from 19.6 to 24.0 ps early), which is the uncertainty of the search at those samples. The CPU moved with the machine's load: sample 16 took the same 21 windows in both runs and 92 s before against 132 s now.
 
 The nominal samples gave the same figures as before at tt (100.5 ps, 9.95 ps early, `--out build/runs/ps2.tt`) and slow_cold (147.0 ps, 14.65 ps late, 11 + 4 windows, 83.5 s, `--out build/runs/ps2.slow_cold`). At fast_hot the second duty took the same 8 windows to another end, 6.07 ps early against 5.17 ps, with the worst interval at 100.5 ps (110.1 s, `--out build/runs/ps2.fast_hot`).
+
+## Lead windows and a bracketed zero (not kept)
+
+A faster search was tried against the search above and is not kept, because it read about as many windows and moved figures by more than 2 ps at about half the samples. The trial stands in the branch history before the commit that returns to this search. This section gives what was tried, what it showed about the figures of the present search, and the runs.
+
+### Where the windows go
+
+The present search took 573 windows and 2389 CPU-seconds for the 30 tt samples, 19.1 windows and 80 s a sample on average (13 to 28 windows), in `signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/base.tt30 -j 2` (22 Dec 2026, extracted dll_core, machine load about 4 to 5). Its figures equal those of ps2.tt30. Three things spend the windows.
+
+- The first step after power-up moves tapn7 by 100 to 380 ps in most samples. Its first window sees only about 14 % of the step. In sample 3 the estimate from the two windows after it was about 30 ps off, and the secant slope taken from it (-21 ps per mV against about -12.6) made the next three steps fall short, at 15 to 22 ps each.
+- The second duty took 6 windows in 24 of the 30 samples. In the first four samples the estimate from the two windows after the duty step was 4 to 10 ps late of the later settled value.
+- Power-up takes three windows.
+
+### What was tried
+
+- Power-up from windows 1 and 2. The change from window 2 to 3 is a nearly fixed share of the change from window 1 to 2 (0.48 to 0.51 in five tt samples, 0.45 at slow_cold and 0.54 at fast_hot in the nominal runs). With shares of 0.49, 0.45 and 0.54 the settled lateness from windows 1 and 2 came within 6 ps of the one from windows 2 and 3.
+- A lead window ahead of every step of 10 ps or more, at an overshooting control. For a one-pole line whose last window lies d from its settled value, a lead window that moves the settled lateness by (c - r² d / 0.86) / (1 - r), with c the step and r the settling ratio, puts the line on its new settled value one window later. The first step of sample 2 (about 360 ps) landed 12 % short. The duty step, led in the same way, took 3 windows in most samples instead of 6.
+- A third window at the same control when the second after a step is still 5 ps or more from its settled value.
+- An end only with quiet windows of both charge signs within 30 ps, the zero being taken between the latest two by their charges over the gain of each side, and a probe 8 ps past the settled lateness while one side is missing.
+- The intervals read only once the last window lies within 2 ps of its settled value, or after two more windows at the final control.
+
+The first three alone cut the windows from 17.9 to 14.2 a sample over samples 1 to 8 (`--out build/runs/ps.lead.tt`). They moved the lock offset of sample 1 from -10.2 to -2.0 ps and of sample 7 from -24.5 to -18.3 ps, because the line landed on one side of the zero and the search ended on that side's gain alone. In sample 1 the charge stays between +22 and +37 aC from +1 to -7 ps of tapn7 and falls to -40 aC at -14 ps. The last two rules were added for this, and with them the windows came back to the count of the present search.
+
+All five together, at tt, 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/ps.tt -j 2`, 22 Dec 2026, extracted dll_core, load about 4), and the nominal samples at the extreme corners (`--samples 0 --out build/runs/ps.CORNER`):
+
+| run | windows | simulator CPU | worst_error_ps, largest | lock_offset_ps, largest |
+|---|---|---|---|---|
+| tt, 30 samples, present | 573 | 2389 s | 164.6 (sample 3) | 41.55 (sample 9) |
+| tt, 30 samples, trial | 555 | 2422 s | 163.9 (sample 3) | 40.03 (sample 9) |
+| slow_cold nominal, present | 15 | 62.8 s | 147.0 | +14.65 |
+| slow_cold nominal, trial | 16 | 83.7 s | 143.3 | -11.87 |
+| fast_hot nominal, present | 19 | 75.3 s | 100.5 | -6.07 |
+| fast_hot nominal, trial | 16 | 87.2 s | 92.2 | -4.86 |
+
+CPU a window rose with the machine's load from about 4.2 s to about 4.4 s between the two tt runs, so the windows are the fairer measure. The per-sample figures are given below (values at 49.8 % / 50.2 %). The worst interval differs by more than 2 ps at 14 samples (up to 8.0 ps, sample 4) and the lock offset at 11 samples (up to 7.6 ps, sample 24).
+
+| sample | windows | windows, trial | CPU s | CPU s, trial | worst_error_ps | worst_error_ps, trial | offset ps | offset ps, trial |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 15 | 18 | 62 | 77 | 141.6 / 124.9 | 134.3 / 124.2 | -10.2 / -7.6 | -10.0 / -9.6 |
+| 2 | 23 | 17 | 89 | 69 | 133.3 / 123.2 | 135.6 / 123.6 | 1.8 / 1.2 | 1.1 / 2.1 |
+| 3 | 20 | 18 | 93 | 76 | 164.6 / 87.2 | 163.9 / 87.5 | -10.1 / -9.7 | -9.3 / -9.4 |
+| 4 | 16 | 20 | 74 | 73 | 95.6 / 80.0 | 103.6 / 80.8 | -13.1 / -11.9 | -10.2 / -10.1 |
+| 5 | 15 | 17 | 60 | 67 | 126.2 / 75.3 | 129.1 / 76.5 | -9.1 / -9.1 | -8.2 / -6.0 |
+| 6 | 14 | 16 | 55 | 64 | 79.4 / 63.7 | 79.5 / 64.5 | 3.8 / 3.6 | 3.6 / 4.4 |
+| 7 | 23 | 19 | 86 | 82 | 75.3 / 69.5 | 75.2 / 69.8 | -24.5 / -24.5 | -24.4 / -23.8 |
+| 8 | 17 | 20 | 63 | 76 | 130.2 / 71.3 | 132.4 / 70.7 | -38.1 / -38.6 | -38.0 / -37.7 |
+| 9 | 28 | 19 | 88 | 80 | 82.2 / 79.1 | 82.4 / 80.2 | -39.1 / -41.6 | -40.0 / -37.0 |
+| 10 | 15 | 16 | 48 | 74 | 73.9 / 70.9 | 75.3 / 71.8 | -9.3 / -5.1 | -2.7 / -2.2 |
+| 11 | 14 | 13 | 46 | 58 | 98.2 / 94.9 | 98.5 / 94.6 | 4.5 / 2.6 | 3.5 / 3.2 |
+| 12 | 27 | 19 | 97 | 81 | 131.1 / 115.0 | 131.8 / 113.9 | -11.4 / -8.7 | -12.1 / -11.7 |
+| 13 | 23 | 19 | 84 | 77 | 121.6 / 110.6 | 124.2 / 110.4 | 12.1 / 12.6 | 12.7 / 13.4 |
+| 14 | 16 | 23 | 62 | 91 | 59.1 / 45.2 | 62.3 / 44.5 | 16.8 / 16.0 | 16.0 / 18.2 |
+| 15 | 22 | 18 | 88 | 85 | 110.0 / 88.4 | 108.8 / 89.1 | 13.1 / 13.4 | 13.9 / 14.1 |
+| 16 | 21 | 16 | 90 | 73 | 100.9 / 72.8 | 104.2 / 72.3 | -14.1 / -14.3 | -13.8 / -13.5 |
+| 17 | 21 | 13 | 90 | 65 | 71.2 / 68.9 | 71.5 / 68.2 | -2.2 / 2.2 | -1.3 / 1.7 |
+| 18 | 21 | 22 | 86 | 116 | 80.4 / 73.7 | 81.4 / 74.7 | 2.2 / 2.2 | 3.4 / 4.9 |
+| 19 | 17 | 27 | 73 | 123 | 104.2 / 68.2 | 105.9 / 68.5 | 8.2 / 8.5 | 10.0 / 10.2 |
+| 20 | 21 | 15 | 93 | 66 | 138.0 / 61.3 | 141.1 / 64.7 | 14.6 / 15.5 | 16.6 / 16.5 |
+| 21 | 13 | 17 | 64 | 67 | 147.7 / 66.8 | 142.1 / 67.8 | -11.1 / -11.0 | -10.0 / -10.0 |
+| 22 | 21 | 23 | 92 | 86 | 74.4 / 70.5 | 76.1 / 71.1 | -12.9 / -12.6 | -12.3 / -12.4 |
+| 23 | 20 | 19 | 87 | 72 | 146.9 / 104.2 | 148.6 / 104.8 | -11.7 / -10.5 | -9.6 / -9.5 |
+| 24 | 25 | 21 | 105 | 87 | 150.0 / 83.1 | 143.6 / 83.2 | -19.6 / -24.0 | -27.2 / -27.2 |
+| 25 | 17 | 22 | 76 | 92 | 100.7 / 69.3 | 99.2 / 68.6 | -19.6 / -16.0 | -15.8 / -15.6 |
+| 26 | 15 | 17 | 71 | 76 | 119.4 / 50.1 | 116.7 / 51.1 | -8.9 / -8.2 | -7.3 / -7.1 |
+| 27 | 16 | 13 | 76 | 67 | 97.4 / 59.0 | 99.0 / 58.8 | -13.7 / -13.2 | -11.8 / -11.3 |
+| 28 | 15 | 22 | 75 | 110 | 125.0 / 61.0 | 129.3 / 61.7 | -18.6 / -18.2 | -17.6 / -17.1 |
+| 29 | 17 | 20 | 86 | 107 | 67.7 / 64.6 | 66.9 / 63.8 | -40.9 / -35.0 | -39.9 / -38.3 |
+| 30 | 25 | 16 | 131 | 83 | 136.7 / 55.0 | 131.8 / 57.4 | -2.7 / -3.2 | -2.6 / -2.6 |
+
+### What the held runs show
+
+Runs held at one control for 10 to 12 windows from power-up, built from the bench's deck and loads (22 Dec 2026, extracted dll_core), show that the figures of the present search can be off by more than the differences above.
+
+| sample, duty | control held | settled tapn7 | charge a period, last window | worst interval held | present search | trial |
+|---|---|---|---|---|---|---|
+| tt 1, 49.8 % | -0.07809 V (trial) | -11.1 ps, still moving by 0.4 ps a window | -5 aC | 134.8 ps | 141.6 ps, offset -10.2 ps | 134.3 ps, offset -10.0 ps |
+| tt 10, 49.8 % | -0.06123 V (present) | -8.6 ps | -67 aC | 74.8 ps | 73.9 ps, offset -9.3 ps | 75.3 ps, offset -2.7 ps |
+| slow_cold nominal, 49.8 % | -0.00615 V (present) | +15.4 ps | +168 aC | 145.6 ps | 147.0 ps, offset +12.4 ps | 143.3 ps, offset -11.9 ps |
+
+- In sample 1 the present search read the intervals with tapn7 5 ps from its settled value, and the wrap interval from tap7 to tapn0 follows tapn7's lateness about one to one, so its worst interval is 7 ps high.
+- In sample 10 the present search ended at a control where the settled charge is -67 aC a period, so the zero lies later than its -9.3 ps. The trial's windows at -4.9 ps (-27 aC) and -2.5 ps (+14 aC) put it near -3.3 ps.
+- At slow_cold the present search ended at a control where the settled charge is +168 aC a period, about 19 ps of tapn7 at the late gain. The trial found the charge changing sign between -11.8 ps (+4 aC) and -14.1 ps (-45 aC). The lock offset at slow_cold is therefore near 12 ps early, not 14.65 ps late.
+
+The present search accepts a window within 5 ps of its settled value as quiet, and reads the charge while the line still moves by a few ps a window. The charge lags the lateness by about a window and is flat over 5 to 10 ps in some samples, so the zero it returns can be 5 to 25 ps off, and the worst interval follows the lateness at which it is read.
+
+### Bench times
+
+No bench got faster here. The share of the loop benches in CI stands as in the table of bench times.
+
+| Bench | CPU before | CPU after |
+|---|---|---|
+| phase_spacing | 80 s a tt sample (base.tt30) | unchanged (the trial took 81 s) |
+| line_stop | about 12 minutes a corner | unchanged, not run |
+| dll_lock | about 10 minutes a corner | unchanged, not run |
+| relock | about 8.5 minutes a corner | unchanged, not run |
+
+The lock stage of line_stop, cds and transfer calls the same search through `lock::control`, so the trial would have changed them too.
