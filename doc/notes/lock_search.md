@@ -111,7 +111,7 @@ The present search took 573 windows and 2389 CPU-seconds for the 30 tt samples, 
 - An end only with quiet windows of both charge signs within 30 ps, the zero being taken between the latest two by their charges over the gain of each side, and a probe 8 ps past the settled lateness while one side is missing.
 - The intervals read only once the last window lies within 2 ps of its settled value, or after two more windows at the final control.
 
-The first three alone cut the windows from 17.9 to 14.2 a sample over samples 1 to 8 (`--out build/runs/ps.lead.tt`). They moved the lock offset of sample 1 from -10.2 to -2.0 ps and of sample 7 from -24.5 to -18.3 ps, because the line landed on one side of the zero and the search ended on that side's gain alone. In sample 1 the charge stays between +22 and +37 aC from +1 to -7 ps of tapn7 and falls to -40 aC at -14 ps. The last two rules were added for this, and with them the windows came back to the count of the present search.
+The lead window and the third window alone, with three power-up windows, cut the windows from 17.9 to 14.2 a sample over samples 1 to 8 (`--out build/runs/ps.lead.tt`). They moved the lock offset of sample 1 from -10.2 to -2.0 ps and of sample 7 from -24.5 to -18.3 ps, because the line landed on one side of the zero and the search ended on that side's gain alone. In sample 1 the charge stays between +22 and +37 aC from +1 to -7 ps of tapn7 and falls to -40 aC at -14 ps. The last two rules were added for this, and with them the windows came back to the count of the present search.
 
 All five together, at tt, 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/ps.tt -j 2`, 22 Dec 2026, extracted dll_core, load about 4), and the nominal samples at the extreme corners (`--samples 0 --out build/runs/ps.CORNER`):
 
