@@ -133,6 +133,12 @@ namespace eval model {
     variable windows 0
     variable last_control {}
     variable deviation 0
+
+    # share of a step that settles by a slower pole, and its ratio a window
+    variable slow_share 0
+    variable slow_ratio 0.85
+    variable slow 0
+    variable controls {}
 }
 
 proc model::lateness {control} {
@@ -157,11 +163,18 @@ proc model::window {channel control} {
     variable windows
     variable last_control
     variable deviation
+    variable slow_share
+    variable slow_ratio
+    variable slow
+    variable controls
     if {$last_control eq ""} {set last_control $control}
-    set deviation [expr {$ratio * $deviation + $phase * ([lateness $last_control] - [lateness $control])}]
+    set step [expr {[lateness $last_control] - [lateness $control]}]
+    set deviation [expr {$ratio * $deviation + $phase * (1 - $slow_share) * $step}]
+    set slow [expr {$slow_ratio * $slow + $slow_share * $step}]
     set last_control $control
+    lappend controls $control
     incr windows
-    set lateness [expr {[lateness $control] + $deviation}]
+    set lateness [expr {[lateness $control] + $deviation + $slow}]
     return [list $lateness [charge $lateness] [expr {$windows * 10e-9 + 5e-9}]]
 }
 
@@ -171,6 +184,8 @@ proc model::state {control deviation} {
     set ::model::windows 3
     set ::model::last_control $control
     set ::model::deviation $deviation
+    set ::model::slow 0
+    set ::model::controls {}
     set settled [lateness $control]
     set before [expr {$settled + $deviation / $ratio}]
     set after [expr {$settled + $deviation}]
@@ -450,3 +465,109 @@ test lock-settle-far-early "a zero charge 70 ps early is found and returned" -bo
 test lock-settle-far-weak "the same with a pump half as strong as its gain estimate" -body {
     list [far_case 70e-12 charge_gain 4e-6 early_gain 1.5e-6] [far_case -70e-12 charge_gain 4e-6 early_gain 1.5e-6]
 } -result {{7 1 1} {-7 1 1}}
+
+test lock-overshoot-known "a settled line is led by the step over one less the ratio" -body {
+    list [format %.1f [expr {[lock::overshoot 40e-12 0 0.5] * 1e12}]] \
+        [format %.1f [expr {[lock::overshoot -40e-12 0 0.5] * 1e12}]]
+} -result {80.0 -80.0}
+
+test lock-overshoot-deviation "a line still short of its settled value is led less far" -body {
+    list [format %.2f [expr {[lock::overshoot 40e-12 -20e-12 0.5] * 1e12}]] \
+        [format %.2f [expr {[lock::overshoot 40e-12 20e-12 0.5] * 1e12}]]
+} -result {91.63 68.37}
+
+test lock-overshoot-ratio "a ratio outside 0 to 1 is an error" -body {
+    lock::overshoot 40e-12 0 1.2
+} -returnCodes error -result {settling ratio out of range: 1.2}
+
+test lock-overshoot-garbled "a garbled deviation is an error" -body {
+    lock::overshoot 40e-12 nan 0.5
+} -returnCodes error -match glob -result {overshoot input is not a number*}
+
+# the model loop settled at one control, then stepped by 100 ps of lateness with and
+# without a lead window: tapn7's distance from its new settled value in the next window
+proc lead_case {lead} {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+    set state [model::state -0.0612 0]
+    set target [expr {[model::lateness -0.0612] - 100e-12}]
+    set control [expr {-0.0612 + 100e-12 / 13e-9}]
+    set slope_saved $model::lateness_slope
+    set model::lateness_slope -13e-9
+    if {$lead} {lock::lead_window {} state -0.0612 -100e-12 0}
+    lassign [lock::run_window {} state $control] lateness
+    set distance [expr {($lateness - [model::lateness $control]) * 1e12}]
+    set model::lateness_slope $slope_saved
+    set lock::runner $runner_saved
+    return [format %.0f $distance]
+}
+
+test lock-lead-lands "a lead window brings the line within a ps of its new value" -body {
+    list [lead_case 1] [lead_case 0]
+} -result {0 85}
+
+test lock-power-up-known "windows 1 and 2 of a halving power-up give its settled value from either side" -body {
+    list [format %.1f [expr {[lock::power_up_settled -400e-12 -260e-12 0.5 0.5] * 1e12}]] \
+        [format %.1f [expr {[lock::power_up_settled 400e-12 260e-12 0.5 0.5] * 1e12}]] \
+        [format %.1f [expr {[lock::power_up_settled -400e-12 -260e-12 0.25 0.5] * 1e12}]]
+} -result {-120.0 120.0 -190.0}
+
+test lock-power-up-ratio "a ratio outside 0 to 1 is an error" -body {
+    lock::power_up_settled -400e-12 -260e-12 0.5 1
+} -returnCodes error -result {settling ratio out of range: 1}
+
+test lock-power-up-garbled "a garbled window is an error" -body {
+    lock::power_up_settled -400e-12 {} 0.5 0.5
+} -returnCodes error -match glob -result {power-up value is not a number*}
+
+test lock-first-ratio-corner "a known corner has its power-up share, any other none" -body {
+    list [lock::corner_first_ratio tt] [lock::corner_first_ratio fast_hot] [lock::corner_first_ratio nokit_corner]
+} -result {0.49 0.54 {}}
+
+test lock-gain-bracket-known "the zero between two sides sits by their charges over each side's gain" -body {
+    format %.2f [expr {[lock::gain_bracket {-14e-12 -40e-18} {-6e-12 36e-18}] * 1e12}]
+} -result -8.29
+
+test lock-gain-bracket-sides "windows on one side, or out of order, bracket nothing" -body {
+    list [lock::gain_bracket {-6e-12 36e-18} {-14e-12 -40e-18}] [lock::gain_bracket {-14e-12 40e-18} {-6e-12 36e-18}] \
+        [lock::gain_bracket {} {-6e-12 36e-18}]
+} -result {{} {} {}}
+
+test lock-gain-bracket-garbled "a garbled window is an error" -body {
+    lock::gain_bracket {-14e-12 x} {-6e-12 36e-18}
+} -returnCodes error -match glob -result {window value is not a number*}
+
+test lock-near-bracket-span "a bracket wider than its span gives no zero, a narrow one does" -body {
+    list [lock::near_bracket {early {-40e-12 -40e-18} late {-6e-12 36e-18} last {-6e-12 36e-18}}] \
+        [format %.2f [expr {[lock::near_bracket {early {-14e-12 -40e-18} late {-6e-12 36e-18} last {-6e-12 36e-18}}] * 1e12}]]
+} -result {{} -8.29}
+
+test lock-near-bracket-zero "a last window of no charge is the zero itself" -body {
+    format %.1f [expr {[lock::near_bracket {last {-3e-12 0}}] * 1e12}]
+} -result -3.0
+
+test lock-settle-both-sides "the model search ends with quiet windows on both sides of its zero" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set state [lock::settle {} [model::state -0.0512 -40e-12]]
+    list [expr {[lindex [dict get $state early] 1] < 0}] [expr {[lindex [dict get $state late] 1] > 0}] \
+        [format %.0f [expr {[lindex [dict get $state estimate] 2] * 1e12}]]
+} -cleanup {
+    set lock::runner $runner_saved
+} -result {1 1 -11}
+
+test lock-settle-read-still "the model search ends with its last window within 1.5 ps of the settled lateness" -setup {
+    set runner_saved $lock::runner
+    set lock::runner model::window
+} -body {
+    set result {}
+    foreach {start deviation} {-0.0712 30e-12 -0.0362 -300e-12} {
+        set state [lock::settle {} [model::state $start $deviation]]
+        lassign [dict get $state estimate] control settled
+        lappend result [expr {abs([lindex [dict get $state last] 0] - $settled) < 1.5e-12}]
+    }
+    set result
+} -cleanup {
+    set lock::runner $runner_saved
+} -result {1 1}

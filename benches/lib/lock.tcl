@@ -52,6 +52,31 @@ namespace eval lock {
     # first window settles faster than the rest and is never used.
     variable ratios {tt 0.47 slow_cold 0.42 fast_hot 0.50}
 
+    # The change from power-up window 2 to 3 over that from window 1 to 2, from the same runs
+    # (0.48 to 0.51 in the first five tt samples). At these corners the settled lateness at
+    # power-up is taken from windows 1 and 2 with it, and window 3 is not run.
+    variable first_ratios {tt 0.49 slow_cold 0.45 fast_hot 0.54}
+
+    # A step that moves tapn7 by this much or more is led by one window at an overshooting
+    # control, so that the line arrives settled in the window after it. The first window
+    # after a step sees about 14 % of it at tt (a lag of 0.86), and the rest follows the
+    # settling ratio.
+    variable overshoot_from 10e-12
+    variable lag 0.86
+
+    # The charge is nearly flat over some ps on the late side of its zero in some samples, so
+    # a target from one side alone can sit 8 ps from the zero. The search ends only with
+    # quiet windows of both signs no more than the bracket span apart, and the zero is then
+    # taken on the line between them. Lacking one side, the target is put the end probe
+    # past the settled lateness, against the charge.
+    variable bracket_span 30e-12
+    variable end_probe 8e-12
+
+    # The wrap interval from tap7 to tapn0 follows tapn7's lateness about one to one, so the
+    # intervals are read only once the last window is this close to its settled value, or
+    # after two more windows at the final control.
+    variable read_still 2e-12
+
     # the most windows one duty may take (22 at most in the 30 tt samples)
     variable most_windows 40
 
@@ -108,6 +133,12 @@ proc lock::start_control {corner} {
     return 0.0
 }
 
+proc lock::corner_first_ratio {corner} {
+    variable first_ratios
+    if {[dict exists $first_ratios $corner]} {return [dict get $first_ratios $corner]}
+    return ""
+}
+
 proc lock::corner_ratio {corner} {
     variable ratios
     if {[dict exists $ratios $corner]} {return [dict get $ratios $corner]}
@@ -132,6 +163,15 @@ proc lock::control_pair {control level} {
     return [list [expr {$common + $control / 2.0}] [expr {$common - $control / 2.0}]]
 }
 
+# Lateness change for one window that lands a one-pole line on a step's settled value in the
+# window after it, given the last window's deviation from its settled value
+proc lock::overshoot {change deviation ratio} {
+    variable lag
+    foreach value [list $change $deviation $ratio] {number $value "overshoot input"}
+    if {$ratio <= 0 || $ratio >= 1} {error "settling ratio out of range: $ratio"}
+    return [expr {($change - $ratio ** 2 * $deviation / $lag) / (1.0 - $ratio)}]
+}
+
 # Settling ratio of one period from three windows at one control. The held line settles
 # as one pole, about 0.46 a period at tt.
 proc lock::ratio {first second third} {
@@ -142,6 +182,13 @@ proc lock::ratio {first second third} {
         error [format "power-up does not settle as one pole: %.4g, %.4g, %.4g" $first $second $third]
     }
     return $ratio
+}
+
+# settled value from power-up windows 1 and 2, the third being the given share of the way on
+proc lock::power_up_settled {first second share ratio} {
+    foreach value [list $first $second $share $ratio] {number $value "power-up value"}
+    if {$ratio <= 0 || $ratio >= 1} {error "settling ratio out of range: $ratio"}
+    return [expr {$second + $share * ($second - $first) / (1.0 - $ratio)}]
 }
 
 # settled value from two windows at one control
@@ -461,6 +508,8 @@ proc lock::observe {stateName control before after fresh} {
     }
     set fitted [fitted_target [dict get $state windows] $spread]
     if {$fitted ne ""} {set target $fitted}
+    set inside [near_bracket $state]
+    if {$inside ne ""} {set target $inside}
 
     # probe past a charge that stays on one side
     set side [dict get $state side]
@@ -486,6 +535,34 @@ proc lock::observe {stateName control before after fresh} {
     update_slope state
 }
 
+# Zero of the charge between a quiet window on either side, each {lateness charge}, on a line
+# whose slope changes at the zero from the early gain to the late gain. Returns nothing when
+# the two do not bracket a zero.
+proc lock::gain_bracket {early late} {
+    variable late_gain
+    variable early_gain
+    if {[bracket_target $early $late] eq ""} return
+    set early_distance [expr {-[lindex $early 1] / $early_gain}]
+    set late_distance [expr {[lindex $late 1] / $late_gain}]
+    return [expr {[lindex $early 0] + $early_distance * ([lindex $late 0] - [lindex $early 0]) \
+        / ($early_distance + $late_distance)}]
+}
+
+# zero of the charge between the latest quiet windows of either sign, when they lie within
+# the bracket span of each other, or the last window's lateness when its charge is zero
+proc lock::near_bracket {state} {
+    variable bracket_span
+    if {[dict exists $state last] && [lindex [dict get $state last] 1] == 0} {
+        return [lindex [dict get $state last] 0]
+    }
+    if {![dict exists $state early] || ![dict exists $state late]} return
+    set early [dict get $state early]
+    set late [dict get $state late]
+    set zero [gain_bracket $early $late]
+    if {$zero eq "" || [lindex $late 0] - [lindex $early 0] > $bracket_span} return
+    return $zero
+}
+
 # One duty of the search, stepping from the settled estimate at the present control until a
 # step would move tapn7 by less than the resolution. Each new control is held for two
 # windows, and an estimate not yet taken from two windows at its control gets one more.
@@ -493,8 +570,11 @@ proc lock::settle {channel state} {
     variable reach
     variable still
     variable resolution
-    variable range
     variable most_windows
+    variable overshoot_from
+    variable far
+    variable end_probe
+    variable read_still
     while {1} {
         lassign [dict get $state estimate] control settled target
         lassign [next_move $settled $target [dict get $state lateness_slope]] move change
@@ -505,26 +585,67 @@ proc lock::settle {channel state} {
         set quiet [expr {abs($last - $settled) < $still && abs($last) <= $reach}]
         if {[dict exists $state beyond] && [dict get $state beyond]} {set quiet 0}
         if {abs($change) < $resolution && [dict get $state exact] && $quiet} {
-            return $state
+            if {[near_bracket $state] eq ""} {
+                set sign [expr {[lindex [dict get $state last] 1] > 0 ? -1 : 1}]
+                set target [expr {$settled + $sign * $end_probe}]
+                lassign [next_move $settled $target [dict get $state lateness_slope]] move change
+            } elseif {abs($last - $settled) < $read_still
+                    || ([dict exists $state reading] && [dict get $state reading] >= 2)} {
+                return $state
+            } else {
+                dict incr state reading
+            }
         }
         set needed [expr {abs($change) < $resolution ? 1 : 2}]
-        if {[dict get $state count] + $needed > $most_windows} {
+
+        # The first window after a step lags the one-pole settling, so a second window still
+        # far from its settled value gives a biased estimate. One more window at the same
+        # control replaces it before the next step.
+        set moving [expr {abs($last - $settled) >= $still}]
+        if {$needed == 2 && $moving && [dict exists $state stepped] && [dict get $state stepped]} {set needed 1}
+        # Beyond 40 ps from ref the gain is poor and the zero comes from a charge line, which
+        # needs windows spread along the way, so no lead window is taken there.
+        set lead [expr {$needed == 2 && abs($change) >= $overshoot_from && abs($target) <= $far}]
+        if {[dict get $state count] + $needed + $lead > $most_windows} {
             error [format "no lock in %d windows: tapn7 settles at %.1f ps, zero charge at %.1f ps, %.5f V" \
                 $most_windows [expr {$settled * 1e12}] [expr {$target * 1e12}] $control]
         }
         if {$needed == 1} {
             set before [dict get $state last]
+            dict set state stepped 0
         } else {
+            dict set state stepped 1
+            dict set state reading 0
             dict set state previous [dict get $state estimate]
-            set control [expr {$control + $move}]
-            if {abs($control) > $range} {
-                error [format "control %.3f V outside the range of %.2f V" $control $range]
+            if {$lead} {
+                lead_window $channel state $control $change [expr {$last - $settled}]
             }
+            set control [expr {$control + $move}]
+            in_range $control
             set before [run_window $channel state $control]
         }
         set after [run_window $channel state $control]
         observe state $control $before $after [expr {$needed == 2}]
     }
+}
+
+proc lock::in_range {control} {
+    variable range
+    if {abs($control) > $range} {
+        error [format "control %.3f V outside the range of %.2f V" $control $range]
+    }
+}
+
+# one window at the overshooting control ahead of a step, its figures not used
+proc lock::lead_window {channel stateName control change deviation} {
+    variable largest_move
+    upvar 1 $stateName state
+    set slope [dict get $state lateness_slope]
+    set move [expr {[overshoot $change $deviation [dict get $state ratio]] / $slope}]
+    set move [expr {max(-2 * $largest_move, min(2 * $largest_move, $move))}]
+    set control [expr {$control + $move}]
+    in_range $control
+    run_window $channel state $control
 }
 
 # The search as the loop takes it, from power-up at the corner's start control, then each
@@ -551,19 +672,25 @@ proc lock::search {channel duties {each {}}} {
             apply $channel $control
             begin $channel
             set ratio [corner_ratio $corner]
+            set share [corner_first_ratio $corner]
             set windows {}
-            for {set k 0} {$k < ($ratio eq "" ? 4 : 3)} {incr k} {
+            for {set k 0} {$k < ($ratio eq "" ? 4 : ($share eq "" ? 3 : 2))} {incr k} {
                 lappend windows [run_window $channel state $control]
             }
             if {$ratio eq ""} {
                 set ratio [ratio {*}[lmap window [lrange $windows end-2 end] {lindex $window 0}]]
             }
             set last [lindex $windows end]
+            if {[llength $windows] == 2} {
+                set settled [power_up_settled [lindex $windows 0 0] [lindex $last 0] $share $ratio]
+            } else {
+                set settled [settled [lindex $windows end-1 0] [lindex $last 0] $ratio]
+            }
             dict set state ratio $ratio
-            dict set state estimate [list $control \
-                [settled [lindex $windows end-1 0] [lindex $last 0] $ratio] [target {*}$last]]
+            dict set state estimate [list $control $settled [target {*}$last]]
             dict set state exact 1
             dict set state last $last
+            dict set state stepped 0
         } else {
             # The new duty moves tapn7 at once, so the control steps by the move that puts it
             # back and the zero-charge lateness of the last duty stays the target: the pump
@@ -573,13 +700,16 @@ proc lock::search {channel duties {each {}}} {
             dict set state previous [list $control [expr {$settled + $shift}] $target]
             dict set state trusted $target
             dict set state count 0
-            set control [expr {$control + [duty_move $previous_duty $duty [dict get $state lateness_slope]]}]
-            if {abs($control) > $range} {
-                error [format "control %.3f V outside the range of %.2f V" $control $range]
-            }
+            dict set state reading 0
+            set move [duty_move $previous_duty $duty [dict get $state lateness_slope]]
+            set last [lindex [dict get $state last] 0]
+            lead_window $channel state $control [expr {-$shift}] [expr {$last - $settled}]
+            set control [expr {$control + $move}]
+            in_range $control
             set before [run_window $channel state $control]
             set after [run_window $channel state $control]
             observe state $control $before $after 1
+            dict set state stepped 1
         }
         set state [settle $channel $state]
         set previous_duty $duty

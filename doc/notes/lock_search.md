@@ -91,13 +91,13 @@ The lock_offset row is missed at two samples, 9 (41.6 ps early at 50.2 %, 39.1 p
 
 The nominal samples gave the same figures as before at tt (100.5 ps, 9.95 ps early, `--out build/runs/ps2.tt`) and slow_cold (147.0 ps, 14.65 ps late, 11 + 4 windows, 83.5 s, `--out build/runs/ps2.slow_cold`). At fast_hot the second duty took the same 8 windows to another end, 6.07 ps early against 5.17 ps, with the worst interval at 100.5 ps (110.1 s, `--out build/runs/ps2.fast_hot`).
 
-## Lead windows and a bracketed zero (not kept)
+## Lead windows and a bracketed zero
 
-A faster search was tried against the search above and is not kept, because it read about as many windows and moved figures by more than 2 ps at about half the samples. The trial stands in the branch history before the commit that returns to this search. This section gives what was tried, what it showed about the figures of the present search, and the runs.
+The search now leads large steps by an overshooting window, ends only with quiet windows on both sides of the zero, and reads the intervals on a settled line. It was first tried to make the search cheaper, and it is not: it reads about as many windows as the search before it. It is kept because it is more accurate. Runs held at one control (below) show that the earlier search read the intervals before the line had settled and could end on one side of the zero, by up to 7 ps in the worst interval at tt sample 1 and with the wrong sign of the offset at slow_cold without mismatch. The figures moved by more than 2 ps at about half the tt samples. This section gives what was changed, what the held runs showed, and the runs.
 
 ### Where the windows go
 
-The present search took 573 windows and 2389 CPU-seconds for the 30 tt samples, 19.1 windows and 80 s a sample on average (13 to 28 windows), in `signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/base.tt30 -j 2` (22 Dec 2026, extracted dll_core, machine load about 4 to 5). Its figures equal those of ps2.tt30. Three things spend the windows.
+The earlier search took 573 windows and 2389 CPU-seconds for the 30 tt samples, 19.1 windows and 80 s a sample on average (13 to 28 windows), in `signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/base.tt30 -j 2` (22 Dec 2026, extracted dll_core, machine load about 4 to 5). Its figures equal those of ps2.tt30. Three things spend the windows.
 
 - The first step after power-up moves tapn7 by 100 to 380 ps in most samples. Its first window sees only about 14 % of the step. In sample 3 the estimate from the two windows after it was about 30 ps off, and the secant slope taken from it (-21 ps per mV against about -12.6) made the next three steps fall short, at 15 to 22 ps each.
 - The second duty took 6 windows in 24 of the 30 samples. In the first four samples the estimate from the two windows after the duty step was 4 to 10 ps late of the later settled value.
@@ -111,22 +111,22 @@ The present search took 573 windows and 2389 CPU-seconds for the 30 tt samples, 
 - An end only with quiet windows of both charge signs within 30 ps, the zero being taken between the latest two by their charges over the gain of each side, and a probe 8 ps past the settled lateness while one side is missing.
 - The intervals read only once the last window lies within 2 ps of its settled value, or after two more windows at the final control.
 
-The lead window and the third window alone, with three power-up windows, cut the windows from 17.9 to 14.2 a sample over samples 1 to 8 (`--out build/runs/ps.lead.tt`). They moved the lock offset of sample 1 from -10.2 to -2.0 ps and of sample 7 from -24.5 to -18.3 ps, because the line landed on one side of the zero and the search ended on that side's gain alone. In sample 1 the charge stays between +22 and +37 aC from +1 to -7 ps of tapn7 and falls to -40 aC at -14 ps. The last two rules were added for this, and with them the windows came back to the count of the present search.
+The lead window and the third window alone, with three power-up windows, cut the windows from 17.9 to 14.2 a sample over samples 1 to 8 (`--out build/runs/ps.lead.tt`). They moved the lock offset of sample 1 from -10.2 to -2.0 ps and of sample 7 from -24.5 to -18.3 ps, because the line landed on one side of the zero and the search ended on that side's gain alone. In sample 1 the charge stays between +22 and +37 aC from +1 to -7 ps of tapn7 and falls to -40 aC at -14 ps. The last two rules were added for this, and with them the windows came back to the count of the earlier search.
 
 All five together, at tt, 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner tt --out build/runs/ps.tt -j 2`, 22 Dec 2026, extracted dll_core, load about 4), and the nominal samples at the extreme corners (`--samples 0 --out build/runs/ps.CORNER`):
 
 | run | windows | simulator CPU | worst_error_ps, largest | lock_offset_ps, largest |
 |---|---|---|---|---|
-| tt, 30 samples, present | 573 | 2389 s | 164.6 (sample 3) | 41.55 (sample 9) |
-| tt, 30 samples, trial | 555 | 2422 s | 163.9 (sample 3) | 40.03 (sample 9) |
-| slow_cold nominal, present | 15 | 62.8 s | 147.0 | +14.65 |
-| slow_cold nominal, trial | 16 | 83.7 s | 143.3 | -11.87 |
-| fast_hot nominal, present | 19 | 75.3 s | 100.5 | -6.07 |
-| fast_hot nominal, trial | 16 | 87.2 s | 92.2 | -4.86 |
+| tt, 30 samples, earlier | 573 | 2389 s | 164.6 (sample 3) | 41.55 (sample 9) |
+| tt, 30 samples, new | 555 | 2422 s | 163.9 (sample 3) | 40.03 (sample 9) |
+| slow_cold nominal, earlier | 15 | 62.8 s | 147.0 | +14.65 |
+| slow_cold nominal, new | 16 | 83.7 s | 143.3 | -11.87 |
+| fast_hot nominal, earlier | 19 | 75.3 s | 100.5 | -6.07 |
+| fast_hot nominal, new | 16 | 87.2 s | 92.2 | -4.86 |
 
 CPU a window rose with the machine's load from about 4.2 s to about 4.4 s between the two tt runs, so the windows are the fairer measure. The per-sample figures are given below (values at 49.8 % / 50.2 %). The worst interval differs by more than 2 ps at 14 samples (up to 8.0 ps, sample 4) and the lock offset at 11 samples (up to 7.6 ps, sample 24).
 
-| sample | windows | windows, trial | CPU s | CPU s, trial | worst_error_ps | worst_error_ps, trial | offset ps | offset ps, trial |
+| sample | windows | windows, new | CPU s | CPU s, new | worst_error_ps | worst_error_ps, new | offset ps | offset ps, new |
 |---|---|---|---|---|---|---|---|---|
 | 1 | 15 | 18 | 62 | 77 | 141.6 / 124.9 | 134.3 / 124.2 | -10.2 / -7.6 | -10.0 / -9.6 |
 | 2 | 23 | 17 | 89 | 69 | 133.3 / 123.2 | 135.6 / 123.6 | 1.8 / 1.2 | 1.1 / 2.1 |
@@ -161,29 +161,29 @@ CPU a window rose with the machine's load from about 4.2 s to about 4.4 s betwee
 
 ### What the held runs show
 
-Runs held at one control for 10 to 12 windows from power-up, built from the bench's deck and loads (22 Dec 2026, extracted dll_core), show that the figures of the present search can be off by more than the differences above.
+Runs held at one control for 10 to 12 windows from power-up, built from the bench's deck and loads (22 Dec 2026, extracted dll_core), show that the figures of the earlier search can be off by more than the differences above.
 
-| sample, duty | control held | settled tapn7 | charge a period, last window | worst interval held | present search | trial |
+| sample, duty | control held | settled tapn7 | charge a period, last window | worst interval held | earlier search | new search |
 |---|---|---|---|---|---|---|
-| tt 1, 49.8 % | -0.07809 V (trial) | -11.1 ps, still moving by 0.4 ps a window | -5 aC | 134.8 ps | 141.6 ps, offset -10.2 ps | 134.3 ps, offset -10.0 ps |
-| tt 10, 49.8 % | -0.06123 V (present) | -8.6 ps | -67 aC | 74.8 ps | 73.9 ps, offset -9.3 ps | 75.3 ps, offset -2.7 ps |
-| slow_cold nominal, 49.8 % | -0.00615 V (present) | +15.4 ps | +168 aC | 145.6 ps | 147.0 ps, offset +12.4 ps | 143.3 ps, offset -11.9 ps |
+| tt 1, 49.8 % | -0.07809 V (new) | -11.1 ps, still moving by 0.4 ps a window | -5 aC | 134.8 ps | 141.6 ps, offset -10.2 ps | 134.3 ps, offset -10.0 ps |
+| tt 10, 49.8 % | -0.06123 V (earlier) | -8.6 ps | -67 aC | 74.8 ps | 73.9 ps, offset -9.3 ps | 75.3 ps, offset -2.7 ps |
+| slow_cold nominal, 49.8 % | -0.00615 V (earlier) | +15.4 ps | +168 aC | 145.6 ps | 147.0 ps, offset +12.4 ps | 143.3 ps, offset -11.9 ps |
 
-- In sample 1 the present search read the intervals with tapn7 5 ps from its settled value, and the wrap interval from tap7 to tapn0 follows tapn7's lateness about one to one, so its worst interval is 7 ps high.
-- In sample 10 the present search ended at a control where the settled charge is -67 aC a period, so the zero lies later than its -9.3 ps. The trial's windows at -4.9 ps (-27 aC) and -2.5 ps (+14 aC) put it near -3.3 ps.
-- At slow_cold the present search ended at a control where the settled charge is +168 aC a period, about 19 ps of tapn7 at the late gain. The trial found the charge changing sign between -11.8 ps (+4 aC) and -14.1 ps (-45 aC). The lock offset at slow_cold is therefore near 12 ps early, not 14.65 ps late.
+- In sample 1 the earlier search read the intervals with tapn7 5 ps from its settled value, and the wrap interval from tap7 to tapn0 follows tapn7's lateness about one to one, so its worst interval is 7 ps high.
+- In sample 10 the earlier search ended at a control where the settled charge is -67 aC a period, so the zero lies later than its -9.3 ps. The new search's windows at -4.9 ps (-27 aC) and -2.5 ps (+14 aC) put it near -3.3 ps.
+- At slow_cold the earlier search ended at a control where the settled charge is +168 aC a period, about 19 ps of tapn7 at the late gain. The new search found the charge changing sign between -11.8 ps (+4 aC) and -14.1 ps (-45 aC). The lock offset at slow_cold is therefore near 12 ps early, not 14.65 ps late.
 
-The present search accepts a window within 5 ps of its settled value as quiet, and reads the charge while the line still moves by a few ps a window. The charge lags the lateness by about a window and is flat over 5 to 10 ps in some samples, so the zero it returns can be 5 to 25 ps off, and the worst interval follows the lateness at which it is read.
+The earlier search accepts a window within 5 ps of its settled value as quiet, and reads the charge while the line still moves by a few ps a window. The charge lags the lateness by about a window and is flat over 5 to 10 ps in some samples, so the zero it returns can be 5 to 25 ps off, and the worst interval follows the lateness at which it is read.
 
-### Bench times
+### Cost
 
-No bench got faster here. The share of the loop benches in CI stands as in the table of bench times.
+The new search costs what the earlier one did, and the loop benches keep their share of CI.
 
 | Bench | CPU before | CPU after |
 |---|---|---|
-| phase_spacing | 80 s a tt sample (base.tt30) | unchanged (the trial took 81 s) |
+| phase_spacing | 80 s a tt sample (base.tt30) | unchanged (the new search took 81 s) |
 | line_stop | about 12 minutes a corner | unchanged, not run |
 | dll_lock | about 10 minutes a corner | unchanged, not run |
 | relock | about 8.5 minutes a corner | unchanged, not run |
 
-The lock stage of line_stop, cds and transfer calls the same search through `lock::control`, so the trial would have changed them too.
+The lock stage of line_stop, cds and transfer calls the same search through `lock::control`, so the new search is used there too.
