@@ -5,8 +5,8 @@ foreach library {ngspice cds logic lock whole} {source [file join $here lib $lib
 set target_mv 150
 set first_drop 0.38
 
-# code_valid rises 439 reference cycles after reset release, at about 4.43 us
-set row_stop 4.47e-6
+# code_valid rises 423 reference cycles after reset release, at about 4.27 us
+set row_stop 4.31e-6
 
 # trim search on the calibration span
 lassign [whole::staged trim_search {cds::search whole::span_code}] trim span_code

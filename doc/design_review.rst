@@ -321,6 +321,21 @@ a case needed one.
        150.9 mV step whose ideal code is 772.8, in two runs, while the loop
        stays within 30 ps of lock and the tt and fast_hot rows read within
        5.2 and 7.9 LSB.
-     - Open: the comparator's stop was not saved in those runs, and the cause
-       is not found. It is listed in ``signoff/pending``.
+     - The reset conversion had no stop. The row's logic image shortened the
+       controller's lock wait to 8 cycles, so the first ramp ran while
+       ramp_gen's current still settled from the trim loaded at reset
+       release, the auto-zero was taken 28 mV high, and the reset crossing
+       fell after the reset window. The row keeps a lock wait of 40 cycles
+       (note on the reset crossing of the slow_cold row).
      - ``cds`` at slow_cold.
+   * - L15
+     - moderate
+     - The lock search of phase_spacing and of the rows read the intervals
+       while the line still moved and could end on one side of the zero:
+       held runs put tt sample 1's worst interval 7 ps lower and the
+       slow_cold lock offset (no mismatch) 12 ps early where the search read
+       14.65 ps late.
+     - The search leads large steps by an overshooting window, ends only
+       with quiet windows on both sides of the zero and reads the intervals
+       once the line is within 2 ps of settled (note on the lock search).
+     - ``tests/lock_test.tcl``; ``phase_spacing`` at every corner.

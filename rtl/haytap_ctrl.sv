@@ -115,7 +115,7 @@ module haytap_ctrl #(
             trim <= TRIM_NOMINAL;
             ramp_rst <= 1'b1;
             ramp_run <= 1'b0;
-            az <= 1'b0;
+            az <= 1'b1;
             cal_hi <= 1'b0;
             cal_lo <= 1'b0;
             pix_rst <= 1'b0;
@@ -130,15 +130,20 @@ module haytap_ctrl #(
             start <= 1'b1;
             cal_hi <= 1'b0;
             cal_lo <= 1'b0;
-            if (state == IDLE && !ready) begin
+            // The trim goes to ramp_gen when the lock wait begins: its current
+            // takes about 0.5 us to settle at slow_cold, and a first row started
+            // on an unsettled ramp lost its reset crossing.
+            if (state == LOCK)
                 trim <= stored_load ? stored_trim : TRIM_NOMINAL;
+            if (state == IDLE && !ready)
                 ready <= 1'b1;
-            end
 
             load_en <= in_row;
 
-            // pixel reset and auto-zero, ramp pedestal
-            az <= state == AUTO_ZERO;
+            // pixel reset and auto-zero, ramp pedestal; between rows the
+            // comparator stays auto-zeroed, so that its inputs start a row
+            // settled and not from where power-up or leakage left them
+            az <= state == AUTO_ZERO || !in_row;
             pix_rst <= state == AUTO_ZERO && step < 9'd8;
 
             // ramp and window

@@ -274,11 +274,10 @@ proc whole::settle_step {image pd_drop} {
 }
 
 # The controller and all of the column's logic with a short lock wait, because
-# the whole-column runs start from a locked loop. The wait still has to cover
-# the ramp generator's settling after the trim loads at reset release: with 8
-# cycles the slow_cold ramp ran fast through the first ramp of the row and its
-# reset crossing fell after the reset window. column_front's clock gate comes
-# from the kit's functional model.
+# the whole-column runs start from a locked loop. The wait still covers about
+# five time constants of ramp_gen's settling after the trim is applied at the
+# start of the wait. column_front's clock gate comes from the kit's functional
+# model.
 proc whole::logic_image {} {
     variable root
     global env
@@ -286,7 +285,7 @@ proc whole::logic_image {} {
     set sources [list $kit/primitives.v $kit/sky130_fd_sc_hd.v \
         {*}[lmap name {column_logic haytap_ctrl column_front column_back} {file join $root rtl $name.sv}]]
     return [logic::compile $env(SIGNOFF_DIR)/column_logic.vvp column_logic $sources \
-        {-DFUNCTIONAL -DUNIT_DELAY= -Pcolumn_logic.LOCK_WAIT=40}]
+        {-DFUNCTIONAL -DUNIT_DELAY= -Pcolumn_logic.LOCK_WAIT=24}]
 }
 
 # tapn7's rise against ref's, in ps, folded into the period around zero

@@ -57,7 +57,7 @@ module column_tb;
     end
 
     // comparator stand-in: the stop rises a set time after the ramp starts
-    always @(posedge az) window = 0;
+    always @(posedge pix_rst) window = 0;
 
     always @(posedge arm) begin
         delay = (window == 0) ? reset_delay : signal_delay;
@@ -85,7 +85,7 @@ module column_tb;
         expected = ideal(reset_time, signal_time);
 
         @(posedge reference) row_start <= 1'b1;
-        @(posedge az) row_start <= 1'b0;
+        @(posedge pix_rst) row_start <= 1'b0;
         @(posedge code_valid);
         #1;
         got = $signed(code);
