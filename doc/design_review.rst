@@ -318,16 +318,17 @@ a case needed one.
    * - L14
      - serious
      - The whole-column row at slow_cold reads code 4095 (saturated) for a
-       150.9 mV step whose ideal code is 772.8, in two runs, while the loop
+       150.9 mV step whose ideal code is 772.8, in three runs, while the loop
        stays within 30 ps of lock and the tt and fast_hot rows read within
        5.2 and 7.9 LSB.
-     - The reset conversion had no stop. The row's logic image shortened the
-       controller's lock wait to 8 cycles, so the first ramp ran while
-       ramp_gen's current still settled from the trim loaded at reset
-       release, the auto-zero was taken 28 mV high, and the reset crossing
-       fell after the reset window. The row keeps a lock wait of 40 cycles
-       (note on the reset crossing of the slow_cold row).
-     - ``cds`` at slow_cold.
+     - The reset conversion had no stop. The controller left az open before
+       the first row, sp floated at -0.49 V from power-up, and its settling
+       during the row's auto-zero went into the ramp through Cr, so the
+       pedestal stood 28 mV high and the reset crossing fell after the
+       window. haytap_ctrl keeps az closed between rows and applies the trim
+       at the start of the lock wait (note on the reset crossing of the first
+       row).
+     - ``cds`` at slow_cold; ``tests/logic_test.tcl`` (column sweep).
    * - L15
      - moderate
      - The lock search of phase_spacing and of the rows read the intervals

@@ -1,8 +1,8 @@
-# Reset crossing of the slow_cold row
+# Reset crossing of the first row
 
 ## What failed
 
-The whole-column row at slow_cold read code 4095 for a 150.9 mV step whose ideal code is 772.8, in two runs, while tt and fast_hot converted within 5.2 and 7.9 LSB. The row's deck from the clean-clone run under /tmp/UpCase2 (22 Dec 2026, extracted dll_core, trim 53, drop 0.517 V) was run again with the comparator's nodes, the ramp and the controller's strobes saved.
+The whole-column row at slow_cold read code 4095 for a 150.9 mV step whose ideal code is 772.8, in three runs, while tt and fast_hot converted within 5.2 and 7.9 LSB. The row's deck from the clean-clone run under /tmp/UpCase2 (22 Dec 2026, extracted dll_core, trim 53, drop 0.517 V) was run again with the comparator's nodes, the ramp and the controller's strobes saved.
 
 | Event | Time (ns) |
 |---|---|
@@ -18,14 +18,18 @@ The reset conversion had no stop, so column_back flagged the reset as missing an
 
 ## Cause
 
-The auto-zero is taken with the ramp at the end of the first ramp, so that the reset crossing lands about 160 ns into the reset window. In the row the ramp stood at 78.2 mV at the auto-zero, where 160 ns at the settled slope (0.315 V/us) gives 50.4 mV. The ramp ran at 0.62 V/us at the start of the first ramp and fell to 0.35 V/us by its end: ramp_gen's current was still settling from the trim that the controller loads at reset release (30 ns), with a time constant of about 65 ns at slow_cold. The extra 28 mV delayed the reset crossing by about 85 ns, and with the comparator's 50 ns decision at slow_cold the stop fell after the window.
+The auto-zero is taken with the ramp held at its pedestal, the level the first ramp of the row reaches in 16 counts, so that the reset crossing lands about 160 ns into the reset window. In the row the ramp stood at 78.2 mV at the auto-zero, where 160 ns at the settled slope (0.315 V/us) gives 50.4 mV, and the ramp went on rising after ramp_run fell.
 
-The span conversions of the trim search did not see it, because their trim is held from the operating point on. In the product the trim is loaded about 4 us (the controller's lock wait) before the calibration and the first row, so the ramp has long settled. The row's logic image shortens the lock wait to 8 cycles because the row starts from a locked loop, and that also cut the ramp's settling.
+The comparator's inputs had been left floating by the controller until the first row: before it, az was low, and sp stood at -0.49 V from the operating point at power-up. When the row's auto-zero closed, sp slewed up by about 1.2 V and was still settling (0.39 V at 350 ns, 0.70 V at 680 ns in a run without the loop). The ramp node is coupled to sp through Cr and is driven only by a current source, so sp's settling went into the ramp's level, during the first ramp and after it. The extra 28 mV delayed the reset crossing by about 85 ns, and with the comparator's 50 ns decision at slow_cold the stop fell after the window.
 
-CDS cancels a shift of the auto-zero level only while both crossings stay inside their windows. At slow_cold the settled reset crossing and decision take about 214 ns of the 300 ns window (span conversions of the same run), which leaves about 85 ns for the ramp's level at the auto-zero.
+A first attempt lengthened the row's lock wait (8 to 40 cycles) in the belief that ramp_gen's current was still settling from the trim change. The controller applied the trim only one cycle before the row, so the row moved with it, and the row still read 4095 (`signoff sim signoff/haytap.toml cds --corner slow_cold --out build/runs/cds.slow_cold.w40`, 22 Dec 2026).
+
+The span conversions of the trim search did not see it, because their auto-zero is closed from the operating point on. In the product the first conversion after power-up, a reset or an idle time would see it too.
 
 ## Fix
 
-The row's logic image keeps a lock wait of 40 cycles instead of 8, so the first ramp starts 320 ns later, about 7 time constants after the trim load. The row ends 320 ns later too (4.47 us) and the pixel step deck runs to 4.5 us.
+haytap_ctrl keeps az closed whenever it is not in a row (reset value 1), so the comparator's inputs are held at their auto-zero level before the first row and between rows. It also applies the trim at the start of the lock wait instead of at its end, so that ramp_gen's current settles during the wait. The row's logic image keeps a lock wait of 24 cycles, so the comparator settles from power-up before the row starts.
 
-The settling of the ramp after a trim change matters again for the start-up calibration, which changes the trim between span conversions.
+The same slow_cold deck without the loop (ref driven directly, taps low, 22 Dec 2026) then held the pedestal at 44.6 mV through the auto-zero, and the reset stop came 203 ns after the ramp start, against 214 ns in the span conversions.
+
+The col step at the start of a row still disturbs sp during the auto-zero. A row that follows a bright one steps col by up to 0.8 V, so the pedestal and the reset crossing move with the previous row. At slow_cold the settled reset crossing and decision take about 210 ns of the 300 ns window.
