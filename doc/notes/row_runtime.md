@@ -7,7 +7,7 @@ The cds and transfer benches convert one row of the whole column (loop, ramp gen
 | trim_search | 6 or 7 span conversions, 3.95 us each | trim and span_code |
 | lock | one open-loop search (`lock::control`) | vcp and vcn of zero net pump charge, tapn7 offset |
 | drop_search | 3 or 4 pixel decks, 4.2 us each | photodiode drop |
-| row | one whole-column run to 4.47 us (cds), two at once (transfer) | code, ideal code, offsets, supply current |
+| row | one whole-column run to 4.31 us (cds), two at once (transfer) | code, ideal code, offsets, supply current |
 
 ## Control pair
 
@@ -33,7 +33,7 @@ A 150 ns stretch of the tt row was run with `rusage all` (scratch decks built fr
 
 CPU times on the shared host scatter by about 15 % between runs of the same deck. The taps' crossings into the co-simulation do not add timepoints, so the event bridges cost little. Device bypass saved a third at the same timepoints, but in the span conversions at slow_cold it skipped the comparator's reset crossing (the reset conversion stopped together with the signal one, at 3.74 us, and trim 16 had no reset stop at all), so it is not used in any deck of these benches.
 
-The cuts kept are the lock (732 s and 126 s at tt replaced by one open-loop search of about 230 s with the column's loads) and the row's end, which was 4.15 us because code_valid rose 407 reference cycles after reset release, at 4.106 us. The row's lock wait was later raised from 8 to 40 cycles so that the ramp settles after the trim load (note on the reset crossing of the slow_cold row), and the row now ends at 4.47 us.
+The cuts kept are the lock (732 s and 126 s at tt replaced by one open-loop search of about 230 s with the column's loads) and the row's end, which was 4.15 us because code_valid rose 407 reference cycles after reset release, at 4.106 us. The row's lock wait was later raised from 8 to 24 cycles so that the comparator settles from power-up before the row (note on the reset crossing of the first row), and the row now ends at 4.31 us.
 
 ## Time-step control with the co-simulation
 
