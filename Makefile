@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic gds test check row plots layout_plot clean contributions crossings trim_crossings
+.PHONY: all netlists logic gds test check row plots layout_plot clean contributions lock_contributions crossings trim_crossings
 
 all: netlists logic gds
 
@@ -58,6 +58,12 @@ clean:
 # mismatch contribution table of the delay line at tt (doc/notes/dll_phase_spacing.md)
 contributions: netlists
 	tclsh scripts/line_contributions.tcl $(BUILD)/netlist $(BUILD)/contributions
+
+# mismatch contribution table of the lock offset at tt (note on the lock offset), from the
+# deck and extracted line of a nominal phase_spacing run
+lock_contributions: all
+	signoff sim signoff/haytap.toml phase_spacing --corner tt --samples 0 --out $(BUILD)/contributions/ps.tt
+	tclsh scripts/lock_contributions.tcl $(BUILD)/contributions/ps.tt/spec/phase_spacing/tt $(BUILD)/contributions/lock.tt
 
 # block benches at the crossings of the specification's ranges, outside CI
 # (doc/notes/crossings.md); make -j runs the benches side by side

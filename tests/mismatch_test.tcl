@@ -53,3 +53,47 @@ test mismatch-probe-one-subckt "the copy ends with its own subckt" -body {
     set copy [mismatch::probe_copy [cell_text] pair pair_probe]
     list [regexp {XMC} $copy] [regexp -all {\.ends} $copy]
 } -result {0 1}
+
+test mismatch-replace-first "the first of two subckts is replaced and the second kept whole" -body {
+    set text [mismatch::replace_subckt [cell_text] pair ".subckt pair in out bias vdd vss\nR1 in out 1k\n.ends"]
+    list [regexp {XMA|XMB} $text] [regexp {R1 in out 1k} $text] [regexp {XMC a b vss} $text] \
+        [regexp -all {\.ends} $text]
+} -result {0 1 1 2}
+
+test mismatch-replace-last "the last subckt is replaced and the first kept whole" -body {
+    set text [mismatch::replace_subckt [cell_text] other ".subckt other a b vss\nR2 a b 1k\n.ends"]
+    list [regexp {XMC} $text] [regexp {R2 a b 1k} $text] [regexp {XMA out in bias vss} $text] \
+        [regexp {XMB out in vdd} $text]
+} -result {0 1 1 1}
+
+test mismatch-replace-probe "a probe copy under the cell's own name takes its place" -body {
+    set text [cell_text]
+    set text [mismatch::replace_subckt $text pair [mismatch::probe_copy $text pair pair]]
+    list [regexp -all {\.subckt pair } $text] [regexp {vXMA in_XMA in} $text] [regexp {XMC a b vss} $text]
+} -result {1 1 1}
+
+test mismatch-replace-missing "a missing subckt is an error" -body {
+    mismatch::replace_subckt [cell_text] nothing ""
+} -returnCodes error -result {no subckt nothing}
+
+test mismatch-replace-twice "a subckt defined twice is an error" -body {
+    set text [cell_text]
+    mismatch::replace_subckt $text$text pair ""
+} -returnCodes error -result {more than one subckt pair}
+
+test mismatch-ranked "rows are ordered by the size of their change, either sign" -body {
+    list [lmap row [mismatch::ranked {{a 1.5} {b -7.0} {c 3.0}}] {lindex $row 0}] \
+        [lmap row [mismatch::ranked {{c 3.0} {b -7.0} {a 1.5}}] {lindex $row 0}]
+} -result {{b c a} {b c a}}
+
+test mismatch-ranked-garbled "a change that is not a number is an error" -body {
+    mismatch::ranked {{a 1.0} {b nan}}
+} -returnCodes error -result {change of b is not a number: 'nan'}
+
+test mismatch-root-sum "root sum of squares of signed changes" -body {
+    format %.3f [mismatch::root_sum {3.0 -4.0 12.0}]
+} -result 13.000
+
+test mismatch-root-sum-garbled "a change that is not a number is an error" -body {
+    mismatch::root_sum {1.0 {}}
+} -returnCodes error -result {change is not a number: ''}

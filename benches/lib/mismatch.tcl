@@ -69,3 +69,38 @@ proc mismatch::probe_copy {text cell copy} {
     set head [regsub -nocase "^\\.subckt $cell " $head ".subckt $copy "]
     return "$head[join $lines \n]$tail"
 }
+
+# The text with one subckt, from its .subckt line to its .ends, put in place of another
+proc mismatch::replace_subckt {text cell replacement} {
+    # every quantifier lazy, as in mismatch::devices
+    set pattern "(?w)^\\.subckt $cell \[^\n\]*?\n.*?\n\\.ends"
+    set count [llength [regexp -all -inline -nocase $pattern $text]]
+    if {$count != 1} {error "[expr {$count ? {more than one} : {no}}] subckt $cell"}
+    regsub -nocase $pattern $text [string map {\\ \\\\ & \\&} $replacement] text
+    return $text
+}
+
+# Rows {name change ...} ordered by the size of their change, largest first
+proc mismatch::ranked {rows} {
+    foreach row $rows {
+        set change [lindex $row 1]
+        if {![string is double -strict $change] || [string match -nocase *n* $change]} {
+            error "change of [lindex $row 0] is not a number: '$change'"
+        }
+    }
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : abs([lindex $a 1]) > abs([lindex $b 1])}
+    }}} $rows]
+}
+
+# root sum of squares of independent changes
+proc mismatch::root_sum {changes} {
+    set sum 0.0
+    foreach change $changes {
+        if {![string is double -strict $change] || [string match -nocase *n* $change]} {
+            error "change is not a number: '$change'"
+        }
+        set sum [expr {$sum + $change ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
