@@ -1,0 +1,75 @@
+# Lock offset under mismatch
+
+The lock offset is tapn7's rise against the ref rise at the control where pfd and charge_pump put no net charge on the loop filter, found by the lock search (note on the lock search). With 30 mismatch samples on the extracted line, the worst offsets were 41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot, all with tapn7 early, and the signed sigma was about 16, 29.5 and 17.6 ps. The row allows 40 ps.
+
+## Contribution table
+
+`make lock_contributions` runs phase_spacing once at tt without mismatch for its deck and extracted line, and then scripts/lock_contributions.tcl. Each transistor of pfd, charge_pump and ref_buf is weakened by one sigma of its threshold, taken from the kit's matching constants as in the delay line's table. The lock search then runs at a 50 % ref_clk, starting from the control that locks the unshifted loop (-0.0694 V), and the table gives the change of the zero-charge lateness against an unshifted search from the same start (16.6 ps early). Two searches run side by side, and each takes 20 to 71 CPU-seconds, about 35 minutes for the 125 searches.
+
+The search ends on a step of less than 3 ps, so a shift that makes it take one more window moves its result by 1 to 2 ps. Devices with no path to the charge (the dummy gates MX1 and MX2, the ready flop, the hold switches) read between -1.7 and +1.6 ps or exactly 0, and rows below 2 ps are at that floor. A positive change moves tapn7 later.
+
+The run below is `make lock_contributions` on 22 Dec 2026 at tt (schematics of pfd, charge_pump and ref_buf, extracted dll_core).
+
+| Device | Size (um) | Sigma (mV) | Change (ps) |
+|---|---|---|---|
+| pfd MD4, dn flop second stage | pfet 0.84/0.15 | 16.5 | +12.3 |
+| pfd MD3, dn flop reset | nfet 0.42/0.15 | 55.4 | +10.6 |
+| pfd MU6, up flop clocked foot | nfet 0.42/0.15 | 55.4 | +10.3 |
+| charge_pump MP1, up source | pfet_lvt 16/2 | 1.9 | +9.2 |
+| pfd MU5, up flop second stage | nfet 0.42/0.15 | 55.4 | +8.8 |
+| pfd MU3, up flop reset | nfet 0.42/0.15 | 55.4 | -8.3 |
+| pfd MI12n, dn driver | nfet 0.84/0.15 | 24.3 | +8.0 |
+| pfd MI10n, up driver | nfet 0.84/0.15 | 24.3 | -7.7 |
+| charge_pump MP2, dn source | pfet_lvt 16/2 | 1.9 | -7.2 |
+| pfd MD6, dn flop clocked foot | nfet 0.42/0.15 | 55.4 | -6.9 |
+| pfd MI10p, up driver | pfet 1.68/0.15 | 11.7 | +6.9 |
+| pfd MU4, up flop second stage | pfet 0.84/0.15 | 16.5 | -6.7 |
+| pfd MI3n, fb input inverter | nfet 1.68/0.15 | 12.9 | -6.0 |
+| pfd MD5, dn flop second stage | nfet 0.42/0.15 | 55.4 | -6.0 |
+| ref_buf M11n, ref buffer | nfet 0.5/0.15 | 44.2 | +5.2 |
+| charge_pump MS1, up tail steering | nfet 2/0.15 | 11.2 | +4.8 |
+| charge_pump MQ2, dn source cascode | pfet_lvt 16/1 | 2.7 | -4.6 |
+| charge_pump MQ3, up dummy cascode | pfet_lvt 16/1 | 2.7 | -4.2 |
+| pfd MI11n, upb driver | nfet 0.84/0.15 | 24.3 | -4.1 |
+| charge_pump MQ1, up source cascode | pfet_lvt 16/1 | 2.7 | +3.8 |
+| charge_pump MB5, n cascode bias | pfet_lvt 4/2 | 3.9 | -3.8 |
+| charge_pump MN2, dn tail | nfet 8/4 | 0.6 | -3.7 |
+| pfd MI13n, dnb driver | nfet 0.84/0.15 | 24.3 | +3.7 |
+| charge_pump MK2, up dummy cascode | nfet 8/1 | 1.3 | -3.6 |
+| pfd MI1n, ref input inverter | nfet 1.68/0.15 | 12.9 | +3.5 |
+| charge_pump MQ4, dn dummy cascode | pfet_lvt 16/1 | 2.7 | +3.5 |
+| charge_pump MK3, MS3, MS4, MN1, MSP2, MK4, MS2; pfd MI11p, MO1, MO2, MI12p | | | 2.0 to 2.9 |
+| every other device | | | under 2 |
+
+The dynamic flops and the output inverters of pfd lead. The flops' 0.42 um nfets have 55 mV of threshold sigma, and each moves the lock by 6 to 11 ps. The pump's p sources come next, because the difference of their currents acts for the whole reset pulse, followed by the p cascodes, the steering switches and the tails at 3 to 5 ps each. ref_buf's line drivers do not enter, because the lateness is read at ref, the pfd input, and only the buffer that drives ref (M11n) shows above the floor. The first and last delay cells were not run. The extracted line is flat, and its devices reach the figure only through tapn7's edge.
+
+## Transfer of the pump near lock
+
+A held sweep shows why every worst offset lies on the early side. The line is held at one control for four windows and the last two are read, on the nominal sample at a 50 % ref_clk (lock library, schematic pfd and charge_pump, extracted dll_core, 22 Dec 2026).
+
+| tapn7 lateness at tt (ps) | -61 | -53 | -40 | -26 | -12 | +1 | +15 | +29 |
+|---|---|---|---|---|---|---|---|---|
+| charge of a period (aC) | -402 | -317 | -97 | -48 | +10 | +139 | +266 | +357 |
+
+| tapn7 lateness at slow_cold (ps) | -51 | -42 | -33 | -25 | -17 | -9 | 0 |
+|---|---|---|---|---|---|---|---|
+| charge of a period (aC) | -204 | -204 | -236 | -152 | -107 | +33 | +85 |
+
+On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The cause of the flat part has not been traced.
+
+## Resizing that was run and taken back
+
+The leading rows were resized together: the flops' MU3, MD3, MU5, MD5, MU6 and MD6 from 0.42 to 1.68 um (12.9 mV), MU4 and MD4 from 0.84 to 3.36 um (8.3 mV), the output inverters MI10 to MI13 to twice their width, and the steering switches MS1 to MS4 from 2 to 4 um. cp_loop at tt was unchanged at 75.0 degrees. With these pfd sizes and the longer sources described below, phase_spacing at tt without mismatch moved from 9.95 to 12.6 ps early (`--samples 0`, runs build/runs/ps0.tt and build/runs/ps1.tt).
+
+At slow_cold the first seven of the 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner slow_cold --out build/runs/ps.slow_cold -j 2`, 22 Dec 2026) read -79.2, -12.5, -14.8, -58.3, -59.0, -6.2 and -27.6 ps, with 69 to 191 CPU-seconds a sample, and the run was stopped. The same sweep with the resized flops alone shows the cause:
+
+| tapn7 lateness at slow_cold (ps) | -79 | -67 | -51 | -35 | -18 | -1 | +15 |
+|---|---|---|---|---|---|---|---|
+| charge, sizes before (aC) | -654 | -441 | -225 | -242 | -125 | +83 | +134 |
+| charge, resized flops (aC) | -457 | -310 | -58 | +80 | -27 | +56 | +318 |
+
+The flat part now crosses zero, so the charge has three zeros (near 44, 22 and 12 ps early) and the search ends at whichever it meets. The nominal sample locked at 48.5 ps early from the corner's start control and at 14.0 ps early from -0.01 V, against 9.9 and 10.6 ps before. Taking MU6 and MD6 out of the change moved the nominal lock to 19.8 ps late, and the output inverters alone to 30.6 ps early, each from one search.
+
+MP1 and MP2 at L=4, with the common-mode diode MC7 at L=4 to keep the 2.5 to 1 ratio, halve the sources' sigma but lowered cmfb_phase_margin at tt to 53.2 degrees in the reset state (cp_loop, schematic), because the gate capacitance on cmfb doubles while the diode's transconductance falls.
+
+All of these sizes were taken back. The flat early side of the transfer has to be found and removed first, and any new flop sizes have to be checked with the held sweep at slow_cold before the 30-sample runs. Larger sources need a faster cmfb node, for example more current in the common-mode diode, to keep the margin.
