@@ -1043,7 +1043,7 @@ C {lab_pin.sym} 1700 2570 0 1 {name=l_MQ4_S sig_type=std_logic lab=park_n}
 C {lab_pin.sym} 1700 2600 0 1 {name=l_MQ4_B sig_type=std_logic lab=vdd}
 T {dummy branch cascode, equal to MQ2 so source_n stays put} 1720 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MA1
-W=3.2
+W=9.6
 L=4
 nf=1
 mult=1
@@ -1060,9 +1060,9 @@ C {lab_pin.sym} 2120 2570 0 1 {name=l_MA1_D sig_type=std_logic lab=tail_dummy}
 C {lab_pin.sym} 2080 2600 0 0 {name=l_MA1_G sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 2630 0 1 {name=l_MA1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 2600 0 1 {name=l_MA1_B sig_type=std_logic lab=vss}
-T {dummy buffer tail, 5 uA, above the idle imbalance of the four sources} 2140 2540 0 0 0.2 0.2 {}
+T {dummy buffer tail, 15 uA, above the idle imbalance of the four sources (at 5 uA the buffer ran out at slow_cold and the dummy node fell to 0.25 V)} 2140 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MA2
-W=2
+W=6
 L=1
 nf=1
 mult=1
@@ -1079,9 +1079,9 @@ C {lab_pin.sym} 20 2830 0 1 {name=l_MA2_D sig_type=std_logic lab=mirror_dummy}
 C {lab_pin.sym} -20 2860 0 0 {name=l_MA2_G sig_type=std_logic lab=vref}
 C {lab_pin.sym} 20 2890 0 1 {name=l_MA2_S sig_type=std_logic lab=tail_dummy}
 C {lab_pin.sym} 20 2860 0 1 {name=l_MA2_B sig_type=std_logic lab=vss}
-T {dummy buffer input, follows vref} 40 2800 0 0 0.2 0.2 {}
+T {dummy buffer input, follows vref, W=6 for the 15 uA tail} 40 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=MA3
-W=2
+W=6
 L=1
 nf=1
 mult=1
@@ -1098,9 +1098,9 @@ C {lab_pin.sym} 440 2830 0 1 {name=l_MA3_D sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 400 2860 0 0 {name=l_MA3_G sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 440 2890 0 1 {name=l_MA3_S sig_type=std_logic lab=tail_dummy}
 C {lab_pin.sym} 440 2860 0 1 {name=l_MA3_B sig_type=std_logic lab=vss}
-T {dummy buffer feedback input, unity gain} 460 2800 0 0 0.2 0.2 {}
+T {dummy buffer feedback input, unity gain, W=6 as MA2} 460 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 2860 0 0 {name=MA4
-W=2
+W=6
 L=1
 nf=1
 mult=1
@@ -1117,9 +1117,9 @@ C {lab_pin.sym} 860 2890 0 1 {name=l_MA4_D sig_type=std_logic lab=mirror_dummy}
 C {lab_pin.sym} 820 2860 0 0 {name=l_MA4_G sig_type=std_logic lab=mirror_dummy}
 C {lab_pin.sym} 860 2830 0 1 {name=l_MA4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 2860 0 1 {name=l_MA4_B sig_type=std_logic lab=vdd}
-T {dummy buffer mirror} 880 2800 0 0 0.2 0.2 {}
+T {dummy buffer mirror, W=6 for the 15 uA tail} 880 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2860 0 0 {name=MA5
-W=2
+W=6
 L=1
 nf=1
 mult=1
@@ -1136,7 +1136,7 @@ C {lab_pin.sym} 1280 2890 0 1 {name=l_MA5_D sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1240 2860 0 0 {name=l_MA5_G sig_type=std_logic lab=mirror_dummy}
 C {lab_pin.sym} 1280 2830 0 1 {name=l_MA5_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2860 0 1 {name=l_MA5_B sig_type=std_logic lab=vdd}
-T {dummy buffer mirror} 1300 2800 0 0 0.2 0.2 {}
+T {dummy buffer mirror, W=6 as MA4} 1300 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2860 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 2830 0 0 {name=l_C3_c0 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1680 2890 0 0 {name=l_C3_c1 sig_type=std_logic lab=vss}

@@ -187,8 +187,9 @@ a case needed one.
        are in the note on the delay line.
      - ``phase_spacing``, 30 samples at both ref_clk duty limits, every
        corner. On the extracted line the worst of 30 is 164.6, 188.75 and
-       158.7 ps at tt, slow_cold and fast_hot, so slow_cold still misses
-       and stands open in ``signoff/pending``.
+       158.7 ps at tt, slow_cold and fast_hot. With the 15 uA dummy follower
+       of charge_pump (L2) slow_cold reads 186.76 ps (sample 11), which
+       meets the row by 1.2 ps.
    * - L2
      - serious
      - The pump's tails and sources stayed on and were only steered between
@@ -199,11 +200,18 @@ a case needed one.
        pulse, and to a dummy node held at vref otherwise. phase_spacing
        takes the control pair at which pfd and charge_pump put no net charge
        on the filter, with ref_buf, pfd, charge_pump and dll_core in the
-       mismatch sample.
+       mismatch sample. A contribution table at tt puts pfd's dynamic flops
+       and output inverters first and the pump's p sources next. At
+       slow_cold the held pump's sources fell 2 uA short of its tails, the
+       5 uA dummy follower ran out and the dummy node fell to 0.25 V, which
+       flattened the early side of the pump's transfer. The follower now
+       has 15 uA. The table and the sweeps are in the note on the lock
+       offset.
      - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
-       ``cp_loop`` in each pulse state. The worst offsets of 30 samples are
-       41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot, so the row is
-       still open.
+       ``cp_loop`` in each pulse state. The worst offsets of 30 samples were
+       41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot with the 5 uA
+       follower. With 15 uA slow_cold reads 35.09 ps (sample 14), and tt
+       and fast_hot have not been run again, so the row is still open.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a
@@ -298,7 +306,9 @@ a case needed one.
      - After a stopped reference at slow_cold the loop trails the slow
        return of the pump's common mode: relock_phase_error is 59 ps at
        slow_cold (extracted line), and dll_lock at slow_cold stands at
-       40 ps with the common mode still 50 mV below its reference.
+       40 ps with the common mode still 50 mV below its reference. With the
+       15 uA dummy follower (L2) relock reads 49 ps at slow_cold and
+       dll_lock stays at 40 ps.
      - Open: the common-mode loop of charge_pump acts only during the pump
        pulses. It is listed in ``signoff/pending``.
      - ``relock`` and ``dll_lock`` at every corner; the crossings in the

@@ -4,7 +4,7 @@
 
 In the first cascoded pump both NMOS tails and both PMOS sources were always connected to vcp or vcn and were only steered between them. Any difference between the two sides therefore flowed into the loop filter for the whole 10 ns period, and the loop answered with a standing phase offset. A dll_lock deck at tt with 125 nA (1 % of a branch) sunk from vcp ended with tapn7 58 ps late, against 23 ps early without it. A hand estimate from the kit's mismatch coefficients puts one sigma of the difference between the sides near 2 %, so the offset of a mismatch sample could reach well past 40 ps, and no row saw it: dll_lock has no mismatch, and phase_spacing searched the control until tapn7 met ref, which assumes the offset away.
 
-Every current source of charge_pump is now steered between its output and a dummy node. The up tail goes to vcn while up is high and to the dummy otherwise, the dn tail to vcp or the dummy, the up source (MP1) to vcp or the dummy, and the dn source (MP2) to vcn or the dummy. Each dummy branch has a cascode equal to the output one, so the source and tail nodes stay at one level whichever way they are steered. The dummy node is held at vref by a five-transistor follower with 5 uA of tail current and a 10 x 10 um MIM capacitor. Each pulse moves one source and one tail off the dummy together, so the follower only carries the imbalance between the sources and the tails.
+Every current source of charge_pump is now steered between its output and a dummy node. The up tail goes to vcn while up is high and to the dummy otherwise, the dn tail to vcp or the dummy, the up source (MP1) to vcp or the dummy, and the dn source (MP2) to vcn or the dummy. Each dummy branch has a cascode equal to the output one, so the source and tail nodes stay at one level whichever way they are steered. The dummy node is held at vref by a five-transistor follower with 15 uA of tail current and a 10 x 10 um MIM capacitor. With the first 5 uA the follower ran out at slow_cold (note on the lock offset). Each pulse moves one source and one tail off the dummy together, so the follower only carries the imbalance between the sources and the tails.
 
 Between pulses the filter now sees no pump current at all, and a difference between the sides acts only while up or dn is high, which at lock is the PFD's reset pulse of about 230 ps.
 

@@ -57,6 +57,43 @@ A held sweep shows why every worst offset lies on the early side. The line is he
 
 On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The cause of the flat part has not been traced.
 
+## Dummy node at slow_cold
+
+Between pulses every source and tail of charge_pump is parked on the dummy node, which a follower holds at vref. In the held deck the sources and tails do not match. Averaged over 1 ns between pulses on the nominal sample, the follower's output (MA5) and the parked branches carried:
+
+| Corner | Each parked source (uA) | Each parked tail (uA) | Follower (uA) | Dummy node (V) | vref (V) |
+|---|---|---|---|---|---|
+| tt | 10.9 | 12.6 | 3.8 | 0.89 | 1.00 |
+| slow_cold | 9.95 | 12.0 | 4.0 | 0.25 | 0.95 |
+
+At slow_cold the follower runs out and the dummy node falls until the parked tails leave saturation, with their steering nodes at 0.23 V. Each pulse then moves the tail and source nodes by several hundred mV, and the pump's charge arrives as transients at the edges of up, upb, dn and dnb (+334 aC and -401 aC in two successive 50 ps steps with tapn7 41 ps early) rather than as a current times a time. This is the flat part of the slow_cold transfer, and it makes the zero depend on the timing of the pfd's output edges. The sources fall short because the held deck ties the common mode to the pump's reference, and the common-mode loop only balances them against the tails where the common mode is free to settle (in dll_lock at slow_cold it stands 50 mV low).
+
+The follower's tail (MA1) is now 15 uA at W=9.6, with MA2 to MA5 at W=6. The same sweep (same runs and conditions as above) gives:
+
+| tapn7 lateness at slow_cold (ps) | -51 | -42 | -33 | -25 | -17 | -9 | 0 |
+|---|---|---|---|---|---|---|---|
+| charge, 5 uA follower (aC) | -204 | -204 | -236 | -152 | -107 | +33 | +85 |
+| charge, 15 uA follower (aC) | -368 | -315 | -256 | -172 | -64 | +10 | +70 |
+
+The slow_cold transfer now rises through the whole range, at 6 to 13 aC per ps. The tt sweep is unchanged to within 2 aC, so the shallow early side at tt has another cause, which has not been traced. cmfb_phase_margin at tt is 75.0 degrees (`signoff sim signoff/haytap.toml cp_loop --corner tt --out build/runs/cp4.tt`).
+
+## Figures with the 15 uA follower
+
+The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER` on 22 Dec 2026 with the extracted dll_core and the schematics of ref_buf, pfd and charge_pump.
+
+| Bench, corner | Figure | Before | With the 15 uA follower | Run folder |
+|---|---|---|---|---|
+| phase_spacing, slow_cold, 30 samples | lock_offset_ps, worst | 67.7 | 35.09 (sample 14, late) | build/runs/ps.slow_cold |
+| phase_spacing, slow_cold, 30 samples | lock_offset_signed_ps, sigma | 29.5 | 20.3 (-33.98 to +35.09) | build/runs/ps.slow_cold |
+| phase_spacing, slow_cold, 30 samples | worst_error_ps, worst | 188.75 (sample 11) | 186.76 (sample 11) | build/runs/ps.slow_cold |
+| cp_loop, tt | phase_margin_deg | 75.0 | 75.0 | build/runs/cp4.tt |
+| dll_lock, tt | phase_error_ps | 4 | 5 | build/runs/dll_lock.tt |
+| dll_lock, slow_cold | phase_error_ps | 40 | 40 | build/runs/dll_lock.slow_cold |
+| dll_lock, slow_cold | dll_power_uw | 537 | 555 | build/runs/dll_lock.slow_cold |
+| relock, slow_cold | phase_error_ps | 59 | 49 | build/runs/relock.slow_cold |
+
+The 30 slow_cold samples took 55 to 104 CPU-seconds each (78 s on average, 2348 s in all, one sample at a time beside one other simulation). Six samples lie between 29 and 34 ps early and three between 30 and 35 ps late, so the aim of 30 ps is not met. tt and fast_hot have not been run with the follower change. relock at slow_cold still misses 40 ps, as the common mode still returns only during pulses (note on the crossings).
+
 ## Resizing that was run and taken back
 
 The leading rows were resized together: the flops' MU3, MD3, MU5, MD5, MU6 and MD6 from 0.42 to 1.68 um (12.9 mV), MU4 and MD4 from 0.84 to 3.36 um (8.3 mV), the output inverters MI10 to MI13 to twice their width, and the steering switches MS1 to MS4 from 2 to 4 um. cp_loop at tt was unchanged at 75.0 degrees. With these pfd sizes and the longer sources described below, phase_spacing at tt without mismatch moved from 9.95 to 12.6 ps early (`--samples 0`, runs build/runs/ps0.tt and build/runs/ps1.tt).
@@ -72,4 +109,4 @@ The flat part now crosses zero, so the charge has three zeros (near 44, 22 and 1
 
 MP1 and MP2 at L=4, with the common-mode diode MC7 at L=4 to keep the 2.5 to 1 ratio, halve the sources' sigma but lowered cmfb_phase_margin at tt to 53.2 degrees in the reset state (cp_loop, schematic), because the gate capacitance on cmfb doubles while the diode's transconductance falls.
 
-All of these sizes were taken back. The flat early side of the transfer has to be found and removed first, and any new flop sizes have to be checked with the held sweep at slow_cold before the 30-sample runs. Larger sources need a faster cmfb node, for example more current in the common-mode diode, to keep the margin.
+All of these sizes were taken back before the follower was changed. The flat part at slow_cold came from the dummy node (above), but the shallow early side at tt remains, so any new flop sizes have to be checked with the held sweep at slow_cold and tt before the 30-sample runs. Larger sources need a faster cmfb node, for example more current in the common-mode diode, to keep the margin.
