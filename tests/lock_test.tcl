@@ -450,3 +450,15 @@ test lock-settle-far-early "a zero charge 70 ps early is found and returned" -bo
 test lock-settle-far-weak "the same with a pump half as strong as its gain estimate" -body {
     list [far_case 70e-12 charge_gain 4e-6 early_gain 1.5e-6] [far_case -70e-12 charge_gain 4e-6 early_gain 1.5e-6]
 } -result {{7 1 1} {-7 1 1}}
+
+test lock-held-point "mean lateness and charge of the last windows, signs kept" -body {
+    lmap value [lock::held_point {{-20e-12 -100e-18 0} {-10e-12 50e-18 0}}] {format %.3g $value}
+} -result {-1.5e-11 -2.5e-17}
+
+test lock-held-point-one "one window is not a held point" -body {
+    lock::held_point {{-20e-12 -100e-18 0}}
+} -returnCodes error -result {a held point needs two windows or more}
+
+test lock-held-point-garbled "a garbled charge is an error" -body {
+    lock::held_point {{-20e-12 nan 0} {-10e-12 50e-18 0}}
+} -returnCodes error -result {window charge is not a number: 'nan'}

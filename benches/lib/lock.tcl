@@ -613,3 +613,17 @@ proc lock::control {extra {name lock}} {
     stop $channel
     return $result
 }
+
+# mean lateness and charge of the last windows at one held control: {lateness charge}
+proc lock::held_point {windows} {
+    if {[llength $windows] < 2} {error "a held point needs two windows or more"}
+    set lateness 0.0
+    set charge 0.0
+    foreach window $windows {
+        lassign $window late quantity
+        set lateness [expr {$lateness + [number $late "window lateness"]}]
+        set charge [expr {$charge + [number $quantity "window charge"]}]
+    }
+    set count [llength $windows]
+    return [list [expr {$lateness / $count}] [expr {$charge / $count}]]
+}

@@ -45,7 +45,7 @@ The dynamic flops and the output inverters of pfd lead. The flops' 0.42 um nfets
 
 ## Transfer of the pump near lock
 
-A held sweep shows why every worst offset lies on the early side. The line is held at one control for four windows and the last two are read, on the nominal sample at a 50 % ref_clk (lock library, schematic pfd and charge_pump, extracted dll_core, 22 Dec 2026).
+A held sweep shows why every worst offset lies on the early side. scripts/lock_sweep.tcl holds the line of the lock search's deck at one control after another, each for four windows, and reads the mean of the last two, on the nominal sample at a 50 % ref_clk (schematic pfd and charge_pump, extracted dll_core, 22 Dec 2026).
 
 | tapn7 lateness at tt (ps) | -61 | -53 | -40 | -26 | -12 | +1 | +15 | +29 |
 |---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ A held sweep shows why every worst offset lies on the early side. The line is he
 |---|---|---|---|---|---|---|---|
 | charge of a period (aC) | -204 | -204 | -236 | -152 | -107 | +33 | +85 |
 
-On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The cause of the flat part has not been traced.
+On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The flat part at slow_cold is traced below. The shallow early side at tt has not been traced.
 
 ## Dummy node at slow_cold
 
@@ -98,7 +98,7 @@ The 30 slow_cold samples took 55 to 104 CPU-seconds each (78 s on average, 2348 
 
 The leading rows were resized together: the flops' MU3, MD3, MU5, MD5, MU6 and MD6 from 0.42 to 1.68 um (12.9 mV), MU4 and MD4 from 0.84 to 3.36 um (8.3 mV), the output inverters MI10 to MI13 to twice their width, and the steering switches MS1 to MS4 from 2 to 4 um. cp_loop at tt was unchanged at 75.0 degrees. With these pfd sizes and the longer sources described below, phase_spacing at tt without mismatch moved from 9.95 to 12.6 ps early (`--samples 0`, runs build/runs/ps0.tt and build/runs/ps1.tt).
 
-At slow_cold the first seven of the 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner slow_cold --out build/runs/ps.slow_cold -j 2`, 22 Dec 2026) read -79.2, -12.5, -14.8, -58.3, -59.0, -6.2 and -27.6 ps, with 69 to 191 CPU-seconds a sample, and the run was stopped. The same sweep with the resized flops alone shows the cause:
+At slow_cold the first seven of the 30 samples (`signoff sim signoff/haytap.toml phase_spacing --corner slow_cold -j 2`, 22 Dec 2026, a run folder since reused) read -79.2, -12.5, -14.8, -58.3, -59.0, -6.2 and -27.6 ps, with 69 to 191 CPU-seconds a sample, and the run was stopped. The same sweep with the resized flops alone shows the cause:
 
 | tapn7 lateness at slow_cold (ps) | -79 | -67 | -51 | -35 | -18 | -1 | +15 |
 |---|---|---|---|---|---|---|---|
