@@ -91,6 +91,7 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER` on 22
 | dll_lock, slow_cold | phase_error_ps | 40 | 40 | build/runs/dll_lock.slow_cold |
 | dll_lock, slow_cold | dll_power_uw | 537 | 555 | build/runs/dll_lock.slow_cold |
 | relock, slow_cold | phase_error_ps | 59 | 49 | build/runs/relock.slow_cold |
+| relock, tt | phase_error_ps | 20 | 20 | build/runs/relock.tt |
 
 The 30 slow_cold samples took 55 to 104 CPU-seconds each (78 s on average, 2348 s in all, one sample at a time beside one other simulation). Six samples lie between 29 and 34 ps early and three between 30 and 35 ps late, so the aim of 30 ps is not met. tt and fast_hot have not been run with the follower change. relock at slow_cold still misses 40 ps, as the common mode still returns only during pulses (note on the crossings).
 
