@@ -210,8 +210,9 @@ a case needed one.
      - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
        ``cp_loop`` in each pulse state. The worst offsets of 30 samples were
        41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot with the 5 uA
-       follower. With 15 uA slow_cold reads 35.09 ps (sample 14), and tt
-       and fast_hot have not been run again, so the row is still open.
+       follower. With 15 uA slow_cold reads 35.09 ps (sample 14) and tt
+       still reads 41.46 ps (sample 9, first 17 samples), so the row is
+       still open.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a
