@@ -571,3 +571,15 @@ test lock-settle-read-still "the model search ends with its last window within 1
 } -cleanup {
     set lock::runner $runner_saved
 } -result {1 1}
+
+test lock-held-point "mean lateness and charge of the last windows, signs kept" -body {
+    lmap value [lock::held_point {{-20e-12 -100e-18 0} {-10e-12 50e-18 0}}] {format %.3g $value}
+} -result {-1.5e-11 -2.5e-17}
+
+test lock-held-point-one "one window is not a held point" -body {
+    lock::held_point {{-20e-12 -100e-18 0}}
+} -returnCodes error -result {a held point needs two windows or more}
+
+test lock-held-point-garbled "a garbled charge is an error" -body {
+    lock::held_point {{-20e-12 nan 0} {-10e-12 50e-18 0}}
+} -returnCodes error -result {window charge is not a number: 'nan'}
