@@ -32,4 +32,6 @@ haytap_ctrl keeps az closed whenever it is not in a row (reset value 1), so the 
 
 The same slow_cold deck without the loop (ref driven directly, taps low, 22 Dec 2026) then held the pedestal at 44.6 mV through the auto-zero, and the reset stop came 203 ns after the ramp start, against 214 ns in the span conversions.
 
+The whole slow_cold row then read code 765 against an ideal of 770.98 (150.58 mV), 5.98 LSB, starting 10 ps and ending 30 ps from lock (`signoff sim signoff/haytap.toml cds --corner slow_cold --out build/runs/cds.slow_cold.az`, 23 Dec 2026, extracted dll_core).
+
 The col step at the start of a row still disturbs sp during the auto-zero. A row that follows a bright one steps col by up to 0.8 V, so the pedestal and the reset crossing move with the previous row. At slow_cold the settled reset crossing and decision take about 210 ns of the 300 ns window.
