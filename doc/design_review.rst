@@ -188,8 +188,9 @@ a case needed one.
      - ``phase_spacing``, 30 samples at both ref_clk duty limits, every
        corner. On the extracted line the worst of 30 is 164.6, 188.75 and
        158.7 ps at tt, slow_cold and fast_hot. With the 15 uA dummy follower
-       of charge_pump (L2) slow_cold reads 186.76 ps (sample 11), which
-       meets the row by 1.2 ps.
+       of charge_pump (L2) and the lock search of L15 it is 163.9, 186.78
+       and 151.5 ps (23 Dec 2026), so the row is met at every corner,
+       slow_cold by 1.2 ps.
    * - L2
      - serious
      - The pump's tails and sources stayed on and were only steered between
@@ -210,9 +211,9 @@ a case needed one.
      - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
        ``cp_loop`` in each pulse state. The worst offsets of 30 samples were
        41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot with the 5 uA
-       follower. With 15 uA slow_cold reads 35.09 ps (sample 14) and tt
-       still reads 41.46 ps (sample 9, first 17 samples), so the row is
-       still open.
+       follower. With 15 uA and the lock search of L15 they are 41.7,
+       35.99 and 41.93 ps (23 Dec 2026), so the row is still open at tt and
+       fast_hot.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a

@@ -26,43 +26,30 @@ array repeats the column.
 ## Results
 
 dll_core is drawn and extracted, and every bench that holds it simulates the
-extraction. The other blocks are simulated from their schematics. The runs behind the
-table are of 22 Dec 2026:
+extraction. The other blocks are simulated from their schematics. The table comes from run E, `.ci/run` in a clean clone of commit
+f1897e2 with an empty HOME (23 Dec 2026): SIGNOFF OPEN for haytap, SIGNOFF PASS for
+dll_core, 240 project tests passed, 90 minutes on 8 cores.
 
-- A: `.ci/run` in a clean clone of commit a7c73f0, stopped after 60 minutes. Its
-  path held capitals, which ngspice lowered in the decks' library path and in the
-  co-simulation image, so every deck that sources a control script and every
-  whole-column row failed there. Both faults are mended (see the notes on the
-  bench library path), and the figures of those benches come from B and C.
-- B: `signoff sim signoff/haytap.toml BENCH --corner CORNER` in a copy of the
-  project with the library path fix, one bench and corner at a time.
-- C: the same in a clean clone of the commit with both fixes.
-- D: `signoff run signoff/dll_core.toml` in that clone.
-
-No whole `.ci/run` of the present commit has finished, so this table is not a
-sign-off.
-
-| Row | Limit | tt | slow_cold | fast_hot | Run, netlist |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| lock_phase_error (ps) | ≤ 40 | 4 | 40 | 8 | B, extracted |
-| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 164.6 | **188.75** | 158.7 | A, extracted |
-| cmfb_phase_margin (deg) | ≥ 60 | 75.0 | 79.3 | 71.3 | B, schematic |
-| cds_step (LSB) | ≤ 10 | 5.15 | **3322 (code 4095)** | 7.86 | C, extracted |
-| transfer_typical (LSB) | ≤ 10 | 4.58 | | | C, extracted |
-| power (mW) | ≤ 1.2 | 0.831 | | | C, extracted |
-| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 44.0 | 34.0 | 61.4 | B, schematic |
-| comparator_delay_spread (ps) | ≤ 600 | 63 | 99 | 99 | B, schematic |
-| az_phase_margin (deg) | ≥ 60 | 101.2 | 98.9 | 103.6 | B, schematic |
+| lock_phase_error (ps) | ≤ 40 | 5 | 40 | 9 | extracted |
+| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 163.9 | 186.78 | 151.5 | extracted |
+| cmfb_phase_margin (deg) | ≥ 60 | 75.0 | 79.4 | 71.3 | schematic |
+| cds_step (LSB) | ≤ 10 | 7.76 | 6.13 | 9.71 | extracted |
+| transfer_typical (LSB) | ≤ 10 | 8.1 | | | extracted |
+| power (mW) | ≤ 1.2 | 0.849 | | | extracted |
+| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 44.0 | 34.0 | 61.4 | schematic |
+| comparator_delay_spread (ps) | ≤ 600 | 63 | 99 | 99 | schematic |
+| az_phase_margin (deg) | ≥ 60 | 101.2 | 98.9 | 103.6 | schematic |
 | inl, model_agreement | ≤ 2 LSB | | | | model not built |
-| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | **41.6** | **67.7** | **42.2** | A, extracted |
-| relock_phase_error (ps, project row) | ≤ 40 | 20 | **59** | 2 | B, extracted |
-| line_slowest (ns, project row) | ≤ 15 | 8.96 | 10.51 | 7.79 | A, extracted |
-| switch_on_resistance (kohm, project row) | ≤ 20 | 3.69 | 8.82 | 2.22 | B, schematic |
-| ramp_linearity (%, project row) | ≤ 0.2 | 0.094 | 0.148 | 0.081 | B, schematic |
-| front_stop_codes (project row, 108 stops) | 0 | 0 | 0 | 0 | A, schematic |
-| line_stop_codes (project row, 36 stops) | 0 | 0 | 0 | 0 | A, extracted |
-| core_fastest (ns, dll_core) | ≤ 3.6 | 2.77 | 3.36 | 2.44 | D, extracted |
-| core_slowest (ns, dll_core) | 6.8 to 15 | 8.98 | 10.52 | 7.82 | D, extracted |
+| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | **41.7** | 35.99 | **41.93** | extracted |
+| relock_phase_error (ps, project row) | ≤ 40 | 20 | **49** | 2 | extracted |
+| line_slowest (ns, project row) | ≤ 15 | 8.96 | 10.51 | 7.79 | extracted |
+| switch_on_resistance (kohm, project row) | ≤ 20 | 3.69 | 8.82 | 2.22 | schematic |
+| ramp_linearity (%, project row) | ≤ 0.2 | 0.094 | 0.148 | 0.081 | schematic |
+| front_stop_codes (project row) | 0 | 0 | 0 | 0 | schematic |
+| line_stop_codes (project row) | 0 | 0 | 0 | 0 | extracted |
+| core_fastest, core_slowest (ns, dll_core) | ≤ 3.6, 6.8 to 15 | met | met | met | extracted |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons.
 The trim search chose codes 28, 53 and 8 at tt, slow_cold and fast_hot (span codes
@@ -74,31 +61,26 @@ against 788.6 (154.0 mV). The control pair through lock at tt is plotted in
 
 ## Bench times
 
-CPU-minutes of one run of each bench at each corner on a quiet machine, from the
-simulator's own time or /usr/bin/time (22 Dec 2026, extracted dll_core). Run A was
-oversubscribed (load 10 to 16 on 8 cores), so its file times overstate the CPU and are
-not used here.
+CPU-minutes of each bench in run E, from the file times that `scripts/bench_times.tcl`
+prints (the machine was fully loaded, so they overstate the CPU; the whole `make check`
+took 435 CPU-minutes of user time by /usr/bin/time).
 
-| Bench | Per run (CPU-minutes) | Runs in CI | CI total (CPU-minutes) |
-|---|---|---|---|
-| phase_spacing | about 1.6 a sample (57 to 146 s) | 90 | about 145 |
-| cds | about 55 (trim search 7 to 10, lock search 2 to 4, drop search 1 to 2, row 41 to 44) | 3 | about 165 |
-| transfer | about 100 (two rows side by side) | 1 | about 100 |
-| dll_lock | 9.5 to 10 | 3 | about 29 |
-| relock | 8.5 | 3 | about 26 |
-| line_stop | 12 | 3 | about 36 |
-| front_stop | 6 | 3 | about 18 |
-| dll_range | 1.5 | 3 | about 5 |
-| core_range (dll_core) | 1 | 3 | about 3 |
-| cp_loop, comparator and ramp benches, switches | under 0.2 | 18 | about 2 |
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| cds | 3 | 181.6 |
+| phase_spacing | 90 | 171.9 |
+| transfer | 1 | 105.3 |
+| front_stop | 3 | 67.6 |
+| line_stop | 3 | 57.3 |
+| relock | 3 | 48.8 |
+| dll_lock | 3 | 44.6 |
+| dll_range | 3 | 8.8 |
+| core_range (dll_core) | 3 | 4.1 |
+| cp_loop, comparator and ramp benches, switches, logic_reset | 16 | 4.4 |
 
-The whole CI is about 530 CPU-minutes against a budget of 200, and a
-whole-column row about 41 to 44 against 15. Both stand open in `signoff/pending`
-(`ci_budget`); the note on the cost of the whole-column rows says where a row's time
-goes. Run A's benches sit in a queue in the order of the specification's rows, so the
-whole-column rows start only after the 90 phase_spacing samples; on 8 cores a whole run
-is expected to take 90 to 100 minutes, close to CI's 120, and on fewer cores it will not
-finish.
+The whole CI is well above its budget of 200 CPU-minutes, and a whole-column row
+(about 36 CPU-minutes) above its 15. Both stand open in `signoff/pending` (`ci_budget`);
+the notes on the cost of the whole-column rows and on the lock search give what was tried.
 
 ## Layout
 

@@ -74,7 +74,7 @@ All runs are from 22 Dec 2026 on the extracted dll_core. The tt row before these
 
 At fast_hot the open-loop search did not finish. Its Newton steps on the pump charge overshot in turn (tapn7 435, 80, -93, -30, 32, 14 and 3.4 ps from ref) and the search stopped at its limit of six steps, 1.8e-17 C from zero at a control difference of -0.12880 V, so the bench failed before its row. The fast_hot row in the table was run by hand from that last pair (vcp 0.9856 V, vcn 1.1144 V at the pump's common mode of 1.05 V), with the bench's own drop search and row (build/runs/manual.fast_hot).
 
-The slow_cold row fails cds_step. It started 11.0 ps from ref and ended 30.0 ps from it, but its code is 4095, the top of the range, against an ideal code of 772.63 from a settled step of 150.904 mV, so the column gave no valid conversion of the step at slow_cold. The cause has not been found yet. The fast_hot row had not finished when this note was written.
+The slow_cold row fails cds_step. It started 11.0 ps from ref and ended 30.0 ps from it, but its code is 4095, the top of the range, against an ideal code of 772.63 from a settled step of 150.904 mV, so the column gave no valid conversion of the step at slow_cold (see the note on the reset crossing of the first row). The fast_hot row had not finished when this note was written.
 
 A row costs 41 CPU-minutes at tt and 44 at slow_cold, well above the 15 CPU-minutes a row may take, and the four rows of cds and transfer alone are above the rows' 60 CPU-minute share of CI. The row's cost is device evaluation at the line's edge rate over 4.1 us, which the settings above do not reduce without losing the comparator's crossings.
 
@@ -90,4 +90,4 @@ A row costs 41 CPU-minutes at tt and 44 at slow_cold, well above the 15 CPU-minu
 | transfer tt, dark | 28 | -8.22 | -43 | -42.09 | 0.91 | -11 / | 2211 (row) |
 | transfer tt, bright | 28 | 154.02 | 784 | 788.58 | 4.58 | / -20 | 2277 (row) |
 
-The transfer rows give 0.831 mW for the loop and one column. The slow_cold row saturates in both runs of it, and its cause is not found.
+The transfer rows give 0.831 mW for the loop and one column. The slow_cold row saturated in both runs of it. The cause was a reset conversion without a stop in the first row after power-up, and it is fixed in the controller (note on the reset crossing of the first row).
