@@ -52,11 +52,8 @@ dll_core, 240 project tests passed, 90 minutes on 8 cores.
 | core_fastest, core_slowest (ns, dll_core) | ≤ 3.6, 6.8 to 15 | met | met | met | extracted |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons.
-The trim search chose codes 28, 53 and 8 at tt, slow_cold and fast_hot (span codes
-3066.3, 3071.7 and 3057.8 against 3072). In C the cds rows read code 768 against an
-ideal of 773.15 (151.0 mV) at tt and 765 against 772.86 (150.95 mV) at fast_hot, each
-starting within 9 ps of lock. The transfer rows read −43 against −42.1 (dark) and 784
-against 788.6 (154.0 mV). The control pair through lock at tt is plotted in
+Run C and the earlier runs A, B and D are described in the notes that name them.
+The control pair through lock at tt is plotted in
 `doc/plots/dll_lock_tt.png`.
 
 ## Bench times
