@@ -130,9 +130,8 @@ module haytap_ctrl #(
             start <= 1'b1;
             cal_hi <= 1'b0;
             cal_lo <= 1'b0;
-            // The trim goes to ramp_gen when the lock wait begins: its current
-            // takes about 0.5 us to settle at slow_cold, and a first row started
-            // on an unsettled ramp lost its reset crossing.
+            // the trim goes to ramp_gen when the lock wait begins, so its
+            // current has settled before the first conversion
             if (state == LOCK)
                 trim <= stored_load ? stored_trim : TRIM_NOMINAL;
             if (state == IDLE && !ready)

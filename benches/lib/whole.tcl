@@ -274,10 +274,9 @@ proc whole::settle_step {image pd_drop} {
 }
 
 # The controller and all of the column's logic with a short lock wait, because
-# the whole-column runs start from a locked loop. The wait still covers about
-# five time constants of ramp_gen's settling after the trim is applied at the
-# start of the wait. column_front's clock gate comes from the kit's functional
-# model.
+# the whole-column runs start from a locked loop. The 24 cycles still let the
+# comparator, auto-zeroed from reset on, settle from power-up before the row.
+# column_front's clock gate comes from the kit's functional model.
 proc whole::logic_image {} {
     variable root
     global env

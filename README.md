@@ -52,7 +52,6 @@ dll_core, 240 project tests passed, 90 minutes on 8 cores.
 | core_fastest, core_slowest (ns, dll_core) | ≤ 3.6, 6.8 to 15 | met | met | met | extracted |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons.
-Run C and the earlier runs A, B and D are described in the notes that name them.
 The control pair through lock at tt is plotted in
 `doc/plots/dll_lock_tt.png`.
 
