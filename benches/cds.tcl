@@ -5,9 +5,6 @@ foreach library {ngspice cds logic lock whole} {source [file join $here lib $lib
 set target_mv 150
 set first_drop 0.38
 
-# code_valid rises 423 reference cycles after reset release, at about 4.27 us
-set row_stop 4.31e-6
-
 # trim search on the calibration span
 lassign [whole::staged trim_search {cds::search whole::span_code}] trim span_code
 puts "trim = $trim"
@@ -20,7 +17,7 @@ lassign [whole::staged drop_search {cds::drop_search [list whole::settle_step $i
 puts "step_drop = [format %.4f $drop]"
 
 # the whole column from the locked control pair
-set row [whole::finish_row [whole::start_row step $trim $control $drop $image $row_stop]]
+set row [whole::finish_row [whole::start_row step $trim $control $drop $image $whole::row_stop]]
 
 puts "code = [dict get $row code]"
 puts "ideal_code = [format %.2f [dict get $row ideal]]"

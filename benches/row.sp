@@ -11,6 +11,7 @@ whole column, one row from the locked control pair
 .include $ROOT/spice/dll.spice
 .include $ROOT/benches/pixel.spice
 .include $ROOT/build/logic/column_front_load.spice
+.include $ROOT/benches/capture_load.spice
 
 vsupply vdd 0 dc {vdd}
 vground vss 0 0
@@ -45,16 +46,13 @@ rtrim_in4 trim_in4_src trim_in4 1k
 vtrim_in5 trim_in5_src vss dc {vdd * (floor(trim / 32) - 2 * floor(trim / 64))}
 rtrim_in5 trim_in5_src trim_in5 1k
 
-* strobes from the sensor through hd buffers
+* strobes from the sensor; only sel reaches a transistor, the others feed the logic alone
 vtrim_load_src trim_load_src vss pwl(0 {vdd} 0.001 {vdd} 0.0010000001 0)
-rtrim_load_src trim_load_src trim_load_in 1k
-xtrim_load_drive trim_load_in vss vss vdd vdd trim_load sky130_fd_sc_hd__buf_2
+rtrim_load_src trim_load_src trim_load 1k
 vrst_n_src rst_n_src vss pwl(0 0 3e-08 0 3.01e-08 {vdd} 0.001 {vdd} 0.0010000001 0)
-rrst_n_src rst_n_src rst_n_in 1k
-xrst_n_drive rst_n_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+rrst_n_src rst_n_src rst_n 1k
 vrow_start_src row_start_src vss pwl(0 {vdd} 0.001 {vdd} 0.0010000001 0)
-rrow_start_src row_start_src row_start_in 1k
-xrow_start_drive row_start_in vss vss vdd vdd row_start sky130_fd_sc_hd__buf_2
+rrow_start_src row_start_src row_start 1k
 vsel_src sel_src vss pwl(0 {vdd} 0.001 {vdd} 0.0010000001 0)
 rsel_src sel_src sel_in 1k
 xsel_drive sel_in vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
@@ -67,8 +65,17 @@ xcal col cal_hi cal_lo vcal_hi vcal_lo vdd vss cal_switch
 xcomparator col ramp az stop ibias vdd vss comparator
 xpixel col pix_rst pix_tx sel load_en vpix vdd vss pixel
 
-* column_front runs in the logic image, its input cells stay as transistors
-xfront_load ref stop tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 arm vdd vss column_front_load
+* column_front runs in the logic image; its cells on ref and stop and its
+* capture flops' input stages on the taps stay as transistors
+xfront_load ref stop arm vdd vss column_front_load
+xcapture0 tap0 vdd vss capture_load
+xcapture1 tap1 vdd vss capture_load
+xcapture2 tap2 vdd vss capture_load
+xcapture3 tap3 vdd vss capture_load
+xcapture4 tap4 vdd vss capture_load
+xcapture5 tap5 vdd vss capture_load
+xcapture6 tap6 vdd vss capture_load
+xcapture7 tap7 vdd vss capture_load
 xlogic ref rst_n row_start trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load stop
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + start trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run az cal_hi cal_lo pix_rst pix_tx load_en clr arm
@@ -84,13 +91,15 @@ alogic [d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0 d_stop d_trim_lo
 .model column_logic_icarus d_cosim simulation="ivlng" sim_args=["column_logic.vvp"] delay=300p
 aoutputs [q_start q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_ramp_rst q_ramp_run q_az q_cal_hi q_cal_lo q_pix_rst q_pix_tx q_load_en q_clr q_arm q_code0 q_code1 q_code2 q_code3 q_code4 q_code5 q_code6 q_code7 q_code8 q_code9 q_code10 q_code11 q_code12 q_code_valid q_ready] [drive_start drive_trim0 drive_trim1 drive_trim2 drive_trim3 drive_trim4 drive_trim5 drive_ramp_rst drive_ramp_run drive_az drive_cal_hi drive_cal_lo drive_pix_rst drive_pix_tx drive_load_en drive_clr drive_arm code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code_valid ready] column_logic_drive
 .model column_logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-Xbuffer_start drive_start vss vss vdd vdd start sky130_fd_sc_hd__buf_2
-Xbuffer_trim0 drive_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
-Xbuffer_trim1 drive_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-Xbuffer_trim2 drive_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-Xbuffer_trim3 drive_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-Xbuffer_trim4 drive_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
-Xbuffer_trim5 drive_trim5 vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+* start and the trim are static through the row, so the bridge drives them
+* straight; the switching controls go through hd buffers
+rdrive_start drive_start start 100
+rdrive_trim0 drive_trim0 trim0 100
+rdrive_trim1 drive_trim1 trim1 100
+rdrive_trim2 drive_trim2 trim2 100
+rdrive_trim3 drive_trim3 trim3 100
+rdrive_trim4 drive_trim4 trim4 100
+rdrive_trim5 drive_trim5 trim5 100
 Xbuffer_ramp_rst drive_ramp_rst vss vss vdd vdd ramp_rst sky130_fd_sc_hd__buf_2
 Xbuffer_ramp_run drive_ramp_run vss vss vdd vdd ramp_run sky130_fd_sc_hd__buf_2
 Xbuffer_az drive_az vss vss vdd vdd az sky130_fd_sc_hd__buf_2

@@ -5,9 +5,6 @@ foreach library {ngspice cds logic lock whole} {source [file join $here lib $lib
 set target_mv 153
 set first_drop 0.387
 
-# code_valid rises 423 reference cycles after reset release, at about 4.27 us
-set row_stop 4.31e-6
-
 # trim search and lock, the bright drop on the pixel and column line alone
 lassign [whole::staged trim_search {cds::search whole::span_code}] trim span_code
 puts "trim = $trim"
@@ -17,8 +14,8 @@ lassign [whole::staged drop_search {cds::drop_search [list whole::settle_step $i
 puts "step_drop = [format %.4f $drop]"
 
 # a dark row and a bright row side by side
-set dark_job [whole::start_row dark $trim $control 0 $image $row_stop]
-set bright_job [whole::start_row bright $trim $control $drop $image $row_stop]
+set dark_job [whole::start_row dark $trim $control 0 $image $whole::row_stop]
+set bright_job [whole::start_row bright $trim $control $drop $image $whole::row_stop]
 set dark [whole::finish_row $dark_job]
 set bright [whole::finish_row $bright_job]
 

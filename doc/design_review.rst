@@ -234,7 +234,7 @@ a case needed one.
        from the reference at tt, slow_cold and fast_hot.
      - The rows take the control pair from the open-loop search that
        phase_spacing uses (no net pump charge at reltol 1e-4, column_front's
-       input cells on the taps), and hold the filter at that pair until start
+       loads on the taps), and hold the filter at that pair until start
        rises, because the pump's presets otherwise pull it off lock during
        reset. The row then runs at the default reltol.
      - ``cds`` and ``transfer`` print the start offset and fail above 40 ps.

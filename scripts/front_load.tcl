@@ -2,7 +2,7 @@
 # usage: tclsh scripts/front_load.tcl COLUMN_FRONT_SPICE KIT_SPICE OUTPUT
 
 namespace eval front_load {
-    variable loaded [list ref stop tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7]
+    variable loaded [list ref stop]
 }
 
 # input pins of each kit cell: those ahead of the ground pin
@@ -96,7 +96,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv netlist kit output
     set text [front_load::subckt [front_load::read $netlist] [front_load::read $kit]]
     set handle [open $output w]
-    puts $handle "* loads of column_front on the taps, ref and the comparator output"
+    puts $handle "* loads of column_front on ref and the comparator output"
     puts $handle $text
     close $handle
 }

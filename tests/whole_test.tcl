@@ -134,21 +134,22 @@ test whole-child-cpu-own {this process's status reads as a number} -body {
 
 # loads of the open-loop lock search
 
-test whole-front-loads-nominal {the row's input cells on ref and the taps in order, no extra current at nominal} -setup {
+test whole-front-loads-nominal {the row's cells on ref and a capture load on each tap in order, no extra current at nominal} -setup {
     set saved_scale [array get ::env SIGNOFF_IBIAS_SCALE]
     unset -nocomplain ::env(SIGNOFF_IBIAS_SCALE)
 } -body {
     set lines [split [whole::front_loads] \n]
-    list [llength $lines] [string match "*/build/logic/column_front_load.spice" [lindex $lines 0]] [lindex $lines 1]
+    list [llength $lines] [string match "*/build/logic/column_front_load.spice" [lindex $lines 0]] \
+        [string match "*/benches/capture_load.spice" [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] [lindex $lines end]
 } -cleanup {
     array set ::env $saved_scale
-} -result {2 1 {xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load}}
+} -result {11 1 1 {xfront_load ref vss vss vdd vss column_front_load} {xcapture0 tap0 vdd vss capture_load} {xcapture7 tap7 vdd vss capture_load}}
 
 test whole-front-loads-scaled {3 % low takes 0.3 uA back from the search's 10 uA} -setup {
     set saved_scale [array get ::env SIGNOFF_IBIAS_SCALE]
     set ::env(SIGNOFF_IBIAS_SCALE) 0.97
 } -body {
-    lindex [split [whole::front_loads] \n] 2
+    lindex [split [whole::front_loads] \n] end
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_IBIAS_SCALE)
     array set ::env $saved_scale

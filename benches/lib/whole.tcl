@@ -1,6 +1,9 @@
 namespace eval whole {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable period 10e-9
+
+    # code_valid rises 423 reference cycles after reset release, at about 4.27 us
+    variable row_stop 4.31e-6
 }
 
 # models, corner, cells and the hierarchy above them
@@ -91,8 +94,8 @@ proc whole::reference_clock {{delay 5e-9}} {
 # the column line and its load are attached with no row selected
 #
 # The stops are read at the comparator, so column_front stays disarmed with ref
-# and the taps low, and only its input cells are kept as the load on stop: the
-# whole cell gave the same stops to 1 ps at slow_cold trim 53 in 1.8 times the CPU.
+# low, and only its cells on stop and ref are kept as the load: the whole cell
+# gave the same stops to 1 ps at slow_cold trim 53 in 1.8 times the CPU.
 proc whole::span_deck {trim} {
     set lines [list [preamble "span conversion at trim $trim" {build/logic/column_front_load.spice benches/pixel.spice}]]
     lappend lines [references] [trim_levels trim $trim]
@@ -105,7 +108,7 @@ proc whole::span_deck {trim} {
         "xramp trim0 trim1 trim2 trim3 trim4 trim5 ramp_rst ramp_run ramp ibias vdd vss ramp_gen" \
         "xcal col cal_hi cal_lo vcal_hi vcal_lo vdd vss cal_switch" \
         "xcomparator col ramp az stop ibias vdd vss comparator" \
-        "xfront_load vss stop vss vss vss vss vss vss vss vss vss vdd vss column_front_load" \
+        "xfront_load vss stop vss vdd vss column_front_load" \
         "xpixel col vss vss vss vss vpix vdd vss pixel" \
         ".tran 0.5n 3.95u" \
         ".control" \
@@ -125,13 +128,17 @@ proc whole::span_deck {trim} {
     return [join $lines \n]
 }
 
-# column_front's input cells on ref and the taps as the row has them, for the
+# column_front's loads on ref and the taps as the row has them, for the
 # open-loop lock search, and the sensor current of the corner where it is not
 # the search's own 10 uA
 proc whole::front_loads {} {
     variable root
     set lines [list ".include $root/build/logic/column_front_load.spice" \
-        "xfront_load ref vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss vdd vss column_front_load"]
+        ".include $root/benches/capture_load.spice" \
+        "xfront_load ref vss vss vdd vss column_front_load"]
+    for {set tap 0} {$tap < 8} {incr tap} {
+        lappend lines "xcapture$tap tap$tap vdd vss capture_load"
+    }
     set scale [ibias_scale]
     if {$scale != 1} {
         lappend lines "isensor_corner ibias 0 [format %.6g [expr {10e-6 * ($scale - 1)}]]"

@@ -1,6 +1,6 @@
 # Cost of the whole-column rows
 
-The cds and transfer benches convert one row of the whole column (loop, ramp generator, comparator, calibration switches, pixel, column_front's input cells as transistors, and the logic in Icarus). Before the row they search the trim on the calibration span, find the loop's control pair, and search the photodiode drop that gives the target step on the cheap pixel deck. Every stage prints its CPU seconds in the bench's command log.
+The cds and transfer benches convert one row of the whole column (loop, ramp generator, comparator, calibration switches, pixel, column_front's loads on ref, stop and the taps as transistors, and the logic in Icarus). Before the row they search the trim on the calibration span, find the loop's control pair, and search the photodiode drop that gives the target step on the cheap pixel deck. Every stage prints its CPU seconds in the bench's command log.
 
 | Stage | Runs | What it gives |
 |---|---|---|
@@ -11,7 +11,7 @@ The cds and transfer benches convert one row of the whole column (loop, ramp gen
 
 ## Control pair
 
-The control pair is taken from the open-loop search that phase_spacing uses. The search holds vcp and vcn apart by a source, at the common mode of the pump's reference, and finds the difference at which pfd and charge_pump put no net charge on the filter over a period at reltol 1e-4. column_front's input cells are placed on ref and the taps (build/logic/column_front_load.spice), as in the row. A corner whose sensor current is not the nominal 10 uA adds the difference as a second source on ibias.
+The control pair is taken from the open-loop search that phase_spacing uses. The search holds vcp and vcn apart by a source, at the common mode of the pump's reference, and finds the difference at which pfd and charge_pump put no net charge on the filter over a period at reltol 1e-4. column_front's loads are placed on ref and the taps (build/logic/column_front_load.spice and the capture flops' input stages), as in the row. A corner whose sensor current is not the nominal 10 uA adds the difference as a second source on ibias.
 
 The lock from power-up (3 us at the default reltol) and the 0.2 us run held at reltol 1e-4 that followed it are no longer used. The row started 7.8 ps from ref (tapn7 against ref at the first edge after pix_rst) from the searched pair alone, so the held run was dropped.
 
@@ -47,6 +47,40 @@ ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds XSPICE 
 | the same with chgtol 1e-13 and abstol 1e-10 | 1204 | 62 | 43.3 |
 
 The whole tt row of /tmp/UpCase2 at xtrtol 7 took 1327 CPU s against 2261, and read the same code (768). But the step on col came out 0.47 mV larger (151.475 mV), which moves the ideal code by 2.4 LSB, and tapn7's last rise stood 490 ps after ref's against 20 ps before it at trtol 1. At the default reltol the loop's charge is not held at trtol 7, as the loop-alone runs at hand-over had already shown (103 and -122 ps at tt and slow_cold), so xtrtol is not used.
+
+## Transistors in the row
+
+Without device bypass every transistor is evaluated at every timepoint, so a row's CPU follows its transistor count at the timepoints the line sets. The tt row held about 920 transistors:
+
+| Part | Transistors |
+|---|---|
+| loop (dll_core extracted, ref_buf, pfd, charge_pump) | 384 |
+| ramp_gen, comparator, cal_switch, pixel | 125 |
+| column_front's input cells (eight whole capture flops on the taps, the stop register, the clock gate, two gates on stop) | 286 |
+| hd buffers between the logic and the analog blocks | 126 |
+
+The eight capture flops were whole sky130_fd_sc_hd__dfrtp_1 cells, 224 transistors that only put their D input on the taps. Each is now the D input stage of the cell (its X3 and X23, 0.42/0.15 um, with 1 fF behind it) in benches/capture_load.spice, as phase_spacing and dll_lock already load the taps. The cells on ref and stop stay whole. The trim and start lines are static through the row, so the bridge drives them through 100 ohm instead of an hd buffer, and rst_n, row_start and trim_load reach only the logic and lose their buffers. The row now holds about 650 transistors. The lock search of the rows and the span conversions use the same loads.
+
+Scratch copies of the tt row deck of `signoff sim signoff/haytap.toml cds --corner tt --out build/runs/cds.tt.base` (23 Dec 2026, extracted dll_core, trim 28, drop 0.3888 V) were run to the row's end, four side by side with four other simulations on 8 cores:
+
+| Row variant | code | step (mV) | start / end offset (ps) | CPU s |
+|---|---|---|---|---|
+| whole capture flops and buffers, trtol 1 (the bench before) | 766 | 151.125 | -11 / -20 | 2648 |
+| capture input stages, static lines unbuffered, trtol 1 | 766 | 151.108 | -9 / -20 | 2007 |
+| whole capture flops and buffers, xtrtol 3 | 766 | 151.301 | -7 / -20 | 2025 |
+| capture input stages, static lines unbuffered, xtrtol 3 | 766 | 151.358 | -9 / -20 | 1350 |
+
+The smaller loads read the same code, the step within 0.02 mV and the same offsets in 0.76 of the CPU, so the rows use them. xtrtol 3 held the loop, but it moved the step on col by 0.18 to 0.25 mV, which moves the ideal code by 1.0 to 1.3 LSB while the code stays, so it is not used, as xtrtol 7 was not.
+
+The benches on these loads (`signoff sim signoff/haytap.toml cds --corner CORNER --out build/runs/cds.CORNER.red` and `transfer --corner tt --out build/runs/transfer.tt.red`, 23 Dec 2026, extracted dll_core, each beside three to seven other simulations) read:
+
+| Run | code / ideal | error (LSB) | start / end offset (ps) | CPU s: trim, lock, drop, row |
+|---|---|---|---|---|
+| cds slow_cold | 765 / 770.94 | 5.944 | -10 / -30 | 174, 59, 126, 1820 |
+| cds fast_hot | 765 / 774.66 | 9.656 | -2 / 20 | 121, 65, 91, 1949 |
+| transfer tt, dark and bright | -44 / -41.52, 781 / 789.14 | 8.135 | -10 / -20 | 127, 93, 93, 1993 and 1983 |
+
+transfer gives 0.8475 mW. A row still takes about 30 CPU-minutes on a loaded host, twice the 15 it may take.
 
 ## Results
 
