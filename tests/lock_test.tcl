@@ -237,7 +237,7 @@ proc fake_simulator {args} {
 }
 
 test lock-window-read "a window reads lateness, mean charge and the ref rise" -setup {
-    set channel [fake_simulator charge_p=2e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1e-08]
+    set channel [fake_simulator charge_from=-0.0015 charge_to=0.0 edge_ref=1.12e-08 edge_fb=1.1e-08]
     set lock::running 1
     set lock::clock_time 6e-9
 } -body {
@@ -248,8 +248,35 @@ test lock-window-read "a window reads lateness, mean charge and the ref rise" -s
     set lock::running 0
 } -result {-200.0 1.5e-16 1.12e-08 1.6e-08}
 
+test lock-charge-known "a rise of 1.5 mV on the integrating capacitor is 150 aC" -body {
+    format %.3g [lock::charge_between 0.0125 0.014]
+} -result 1.5e-16
+
+test lock-charge-sign "a falling reading is a negative charge" -body {
+    format %.3g [lock::charge_between 0.014 0.0125]
+} -result -1.5e-16
+
+test lock-charge-garbled "a garbled reading is an error" -body {
+    lock::charge_between 0.0125 {}
+} -returnCodes error -match glob -result {charge reading is not a number*}
+
+test lock-deck-charge "the deck integrates the mean sense current on its capacitor" -setup {
+    array set saved [array get ::env]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    set text [lock::deck "lock title" ""]
+    list [regexp -line {^fcharge_p 0 pump_charge vsense_p 0.5$} $text] \
+        [regexp -line {^fcharge_n 0 pump_charge vsense_n 0.5$} $text] \
+        [regexp -line {^ccharge pump_charge 0 100e-15$} $text] \
+        [regexp -line {^\.save .* v\(pump_charge\)} $text]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env [array get saved SIGNOFF_*]
+} -result {1 1 1 1}
+
 test lock-window-failed-measure "a measure with no value is an error" -setup {
-    set channel [fake_simulator charge_p=2e-16 charge_n=1e-16 edge_ref=1.12e-08]
+    set channel [fake_simulator charge_from=-0.0015 charge_to=0.0 edge_ref=1.12e-08]
     set lock::running 1
     set lock::clock_time 6e-9
 } -body {
@@ -260,7 +287,7 @@ test lock-window-failed-measure "a measure with no value is an error" -setup {
 } -returnCodes error -result {no value for edge_fb}
 
 test lock-window-garbled "a garbled charge is an error" -setup {
-    set channel [fake_simulator charge_p=nan charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1e-08]
+    set channel [fake_simulator charge_from=nan charge_to=0.0 edge_ref=1.12e-08 edge_fb=1.1e-08]
     set lock::running 1
     set lock::clock_time 6e-9
 } -body {
@@ -268,7 +295,7 @@ test lock-window-garbled "a garbled charge is an error" -setup {
 } -cleanup {
     lock::stop $channel
     set lock::running 0
-} -returnCodes error -match glob -result {charge_p is not a number*}
+} -returnCodes error -match glob -result {charge_from is not a number*}
 
 test lock-window-not-begun "a window before the held run has begun is an error" -body {
     lock::window {} -0.07
@@ -379,19 +406,19 @@ proc locked_pair_case {args} {
 }
 
 test lock-locked-pair "a loop settled at zero charge returns its pair and offset" -body {
-    lmap value [locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08 edge_fb=1.1188e-08] {format %.4f $value}
+    lmap value [locked_pair_case charge_from=0.1 charge_to=0.1 edge_ref=1.12e-08 edge_fb=1.1188e-08] {format %.4f $value}
 } -result {0.9650 1.0350 -12.0000}
 
 test lock-locked-pair-late "a late tapn7 gives a positive offset" -body {
-    format %.1f [lindex [locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08 edge_fb=1.1208e-08] 2]
+    format %.1f [lindex [locked_pair_case charge_from=0.1 charge_to=0.1 edge_ref=1.12e-08 edge_fb=1.1208e-08] 2]
 } -result 8.0
 
 test lock-locked-pair-no-lock "a charge that never changes ends the search with an error" -body {
-    locked_pair_case charge_p=1e-16 charge_n=1e-16 edge_ref=1.12e-08 edge_fb=1.1188e-08
+    locked_pair_case charge_from=0.1 charge_to=0.101 edge_ref=1.12e-08 edge_fb=1.1188e-08
 } -returnCodes error -match glob -result {no lock in 40 windows*}
 
 test lock-locked-pair-unread "a window with no tapn7 edge is an error" -body {
-    locked_pair_case charge_p=0 charge_n=0 edge_ref=1.12e-08
+    locked_pair_case charge_from=0.1 charge_to=0.1 edge_ref=1.12e-08
 } -returnCodes error -result {no value for edge_fb}
 
 test lock-cpu-known "the simulator's CPU time is a number of seconds" -setup {

@@ -14,6 +14,12 @@ namespace eval lock {
     # have taken the charge of a control step (about 1 fC per mV through the sense sources).
     variable skip 2e-9
 
+    # The sense currents ring from one timepoint to the next during a pump pulse, and meas
+    # integ takes Simpson's rule over runs of equal steps, which weights alternate points by
+    # 4 and 2 and read windows 100 aC away from the trapezoidal charge. The deck integrates
+    # the mean sense current on this capacitor instead, with the simulator's own rule.
+    variable charge_capacitance 100e-15
+
     # start controls near the nominal lock of each corner; others start from the middle
     variable starts {tt -0.07 slow_cold 0.0 fast_hot -0.13}
     variable range 0.6
@@ -304,6 +310,7 @@ proc lock::worst_offset {offsets} {
 proc lock::deck {title extra} {
     global env
     variable common_fraction
+    variable charge_capacitance
     set cells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     set lines [list $title \
         ".include $env(SIGNOFF_HEADER)" \
@@ -332,6 +339,15 @@ proc lock::deck {title extra} {
         "rcommon mid common 1k" \
         "vcommon common 0 \{vdd * $common_fraction\}"
 
+    # The mean sense current is integrated from 0 V. The node is held at 0 V through the
+    # operating point, where the leakage of the pump into 1e13 ohm would put it at kilovolts.
+    lappend lines \
+        "fcharge_p 0 pump_charge vsense_p 0.5" \
+        "fcharge_n 0 pump_charge vsense_n 0.5" \
+        "ccharge pump_charge 0 $charge_capacitance" \
+        "rcharge pump_charge 0 1e13" \
+        ".ic v(pump_charge)=0"
+
     # the pfd is held reset through the operating point, which it cannot find by itself
     lappend lines \
         "vstart pfd_start 0 pwl(0 0 0.5n 0 0.6n \{vdd\})" \
@@ -342,7 +358,7 @@ proc lock::deck {title extra} {
         "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vdd vss dll_core"
     lappend lines {*}[split $extra \n]
     lappend lines ".csparam half=\{vdd/2\}" \
-        ".save v(ref) v(tapn7) v(vcp) v(vcn) i(vsense_p) i(vsense_n)" \
+        ".save v(ref) v(tapn7) v(vcp) v(vcn) i(vsense_p) i(vsense_n) v(pump_charge)" \
         ".end"
     return [join $lines \n]
 }
@@ -428,16 +444,24 @@ proc lock::window {channel control} {
     ask $channel "stop when time = $end"
     ask $channel "resume"
     set from [format %.6g [expr {$start + $skip}]]
-    set text [ask $channel "meas tran charge_p integ i(vsense_p) from=$from to=$end"]
-    append text [ask $channel "meas tran charge_n integ i(vsense_n) from=$from to=$end"]
+    set text [ask $channel "meas tran charge_from find v(pump_charge) at=$from"]
+    append text [ask $channel "meas tran charge_to find v(pump_charge) at=$end"]
     append text [ask $channel "meas tran edge_ref when v(ref)=\$&half rise=1 td=$start"]
     append text [ask $channel "meas tran edge_fb when v(tapn7)=\$&half rise=1 td=$start"]
-    lassign [phase::figures $text {charge_p charge_n edge_ref edge_fb}] positive negative reference feedback
-    set charge [expr {($positive + $negative) / 2}]
+    lassign [phase::figures $text {charge_from charge_to edge_ref edge_fb}] before after reference feedback
+    set charge [charge_between $before $after]
     set lateness [expr {$feedback - $reference}]
     puts [format "lock: %s s, control %.5f V, %.4g C, tapn7 %.1f ps, cpu %.1f s" \
         $end $control $charge [expr {$lateness * 1e12}] [cpu_seconds $channel]]
     return [list $lateness $charge $reference]
+}
+
+# pump charge between two readings of the integrating capacitor, in volts
+proc lock::charge_between {before after} {
+    variable charge_capacitance
+    number $before "charge reading"
+    number $after "charge reading"
+    return [expr {($after - $before) * $charge_capacitance}]
 }
 
 # one window of the held run at a control, the ref rises of the last two kept in the state

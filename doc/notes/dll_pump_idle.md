@@ -12,7 +12,7 @@ The common-mode loop is closed only while a pulse is high. cp_loop therefore hol
 
 ## The control pair at lock
 
-phase_spacing now takes its control pair from the search in the lock library (benches/lib/lock.tcl). The pfd, charge_pump, ref_buf and dll_core are all in the deck and in the mismatch sample. A source holds vcp - vcn, and the common mode is tied through 1 kohm to the level of the pump's reference (5/9 of vdd), so the CMFB is never driven to a rail. The pump's differential charge in a period is the mean of the two sense currents, integrated from 8 ns after one ref_clk rise to 6 ns after the next, which holds one pump pulse.
+phase_spacing now takes its control pair from the search in the lock library (benches/lib/lock.tcl). The pfd, charge_pump, ref_buf and dll_core are all in the deck and in the mismatch sample. A source holds vcp - vcn, and the common mode is tied through 1 kohm to the level of the pump's reference (5/9 of vdd), so the CMFB is never driven to a rail. The pump's differential charge in a period is the mean of the two sense currents, integrated from 8 ns after one ref_clk rise to 6 ns after the next, which holds one pump pulse. The integration is done in the deck on a capacitor (note on the lock search).
 
 The search is one held run from power-up, read a period at a time. The held line settles by a factor of about 0.46 a period, so each control is held for two periods and its settled lateness is extrapolated from them. The control is stepped until tapn7 settles at the lateness where the last quiet period put no charge on the filter. The search, its limits and its figures are described in the note on the lock search.
 

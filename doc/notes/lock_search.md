@@ -13,7 +13,7 @@ Four causes were found.
 
 ## Fix
 
-The search is one held run from power-up at a start control near the nominal lock of the corner (-0.07 V at tt, 0 V at slow_cold, -0.13 V at fast_hot, 0 V elsewhere). The run is read in windows of one period, each from 6 ns after a ref_clk rise to the next such point, so that the pump pulse lies inside it. Every window gives tapn7's rise against the ref rise, the pump charge, and the ref rise itself. The control source settles in 0.1 ns, and the charge is integrated from 2 ns past the window's start, because a control step puts about 1 fC per mV through the sense sources as the filter capacitors follow it.
+The search is one held run from power-up at a start control near the nominal lock of the corner (-0.07 V at tt, 0 V at slow_cold, -0.13 V at fast_hot, 0 V elsewhere). The run is read in windows of one period, each from 6 ns after a ref_clk rise to the next such point, so that the pump pulse lies inside it. Every window gives tapn7's rise against the ref rise, the pump charge, and the ref rise itself. The control source settles in 0.1 ns, and the charge is taken from 2 ns past the window's start, because a control step puts about 1 fC per mV through the sense sources as the filter capacitors follow it. The charge is read from a 100 fF capacitor in the deck that integrates the mean of the two sense currents (see Window charge by Simpson's rule).
 
 - The settling ratio of a period is fixed for each known corner (0.47 at tt, 0.42 at slow_cold, 0.50 at fast_hot), from power-up windows 2 to 4 of the nominal sample. The settled lateness at power-up is then taken from windows 2 and 3. At any other corner the ratio is measured over windows 2 to 4 as before. The first window settles faster than the rest and is never used.
 - Each new control is held for two windows, and the settled lateness is extrapolated from them with that ratio.
@@ -187,3 +187,13 @@ The new search costs what the earlier one did, and the loop benches keep their s
 | relock | about 8.5 minutes a corner | unchanged, not run |
 
 The lock stage of line_stop, cds and transfer calls the same search through `lock::control`, so the new search is used there too.
+
+## Window charge by Simpson's rule
+
+### What failed
+
+The window charge was read with `meas tran ... integ i(vsense_p)` and the same for vsense_n. During a pump pulse the sense currents ring from one timepoint to the next by about 2 uA at the 20 ps step, and ngspice's integ applies Simpson's rules wherever three or four steps are equal, which weights alternate points by 4 and 2. The result depended on where the ringing fell against the rule's groups. In held tt runs on the nominal sample (scripts/lock_sweep.tcl with the waveforms written out, extracted dll_core, 23 Dec 2026) the window charges read by integ lay 80 to 100 aC above the trapezoidal sum of the same stored points with tapn7 18 to 32 ps late and 30 ps early, and within 25 aC of it between 3 and 7 ps early. The transfer that the note on the lock offset gives as shallow on the early side came from this reading, not from the pump.
+
+### Fix
+
+The deck integrates the mean sense current on a 100 fF capacitor (two current-controlled sources into pump_charge, held at 0 V through the operating point and returned to ground through 1e13 ohm), so the charge uses the simulator's own trapezoidal rule, as the filter capacitors do. A window reads the capacitor's voltage at its two ends with `meas ... find ... at=` and takes their difference times 100 fF. The held sweep with this reading and the runs after it are in the note on the lock offset. The first window of a held tt run took 12.6 CPU-seconds against 8.4 s before, and every later window about 3 s as before.
