@@ -432,7 +432,7 @@ C {lab_pin.sym} 1280 750 0 1 {name=l_MU2_S sig_type=std_logic lab=stack_U}
 C {lab_pin.sym} 1280 780 0 1 {name=l_MU2_B sig_type=std_logic lab=vdd}
 T {dynamic flop, charges a while the clock is low} 1300 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=MU3
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -449,9 +449,9 @@ C {lab_pin.sym} 1700 750 0 1 {name=l_MU3_D sig_type=std_logic lab=a_U}
 C {lab_pin.sym} 1660 780 0 0 {name=l_MU3_G sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1700 810 0 1 {name=l_MU3_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 780 0 1 {name=l_MU3_B sig_type=std_logic lab=vss}
-T {dynamic flop reset} 1720 720 0 0 0.2 0.2 {}
+T {dynamic flop reset; 1.68 um, as at 0.42 um its threshold sigma moved the lock by 8 ps} 1720 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 780 0 0 {name=MU4
-W=0.84
+W=3.36
 L=0.15
 nf=1
 mult=1
@@ -468,9 +468,9 @@ C {lab_pin.sym} 2120 810 0 1 {name=l_MU4_D sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 2080 780 0 0 {name=l_MU4_G sig_type=std_logic lab=a_U}
 C {lab_pin.sym} 2120 750 0 1 {name=l_MU4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 780 0 1 {name=l_MU4_B sig_type=std_logic lab=vdd}
-T {dynamic flop second stage} 2140 720 0 0 0.2 0.2 {}
+T {dynamic flop second stage; 3.36 um keeps the 2 to 1 ratio to MU5} 2140 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MU5
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -487,9 +487,9 @@ C {lab_pin.sym} 20 1010 0 1 {name=l_MU5_D sig_type=std_logic lab=up_b}
 C {lab_pin.sym} -20 1040 0 0 {name=l_MU5_G sig_type=std_logic lab=a_U}
 C {lab_pin.sym} 20 1070 0 1 {name=l_MU5_S sig_type=std_logic lab=foot_U}
 C {lab_pin.sym} 20 1040 0 1 {name=l_MU5_B sig_type=std_logic lab=vss}
-T {dynamic flop second stage} 40 980 0 0 0.2 0.2 {}
+T {dynamic flop second stage; 1.68 um, as at 0.42 um its threshold sigma moved the lock by 9 ps} 40 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1040 0 0 {name=MU6
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -506,7 +506,7 @@ C {lab_pin.sym} 440 1010 0 1 {name=l_MU6_D sig_type=std_logic lab=foot_U}
 C {lab_pin.sym} 400 1040 0 0 {name=l_MU6_G sig_type=std_logic lab=clock_ref}
 C {lab_pin.sym} 440 1070 0 1 {name=l_MU6_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1040 0 1 {name=l_MU6_B sig_type=std_logic lab=vss}
-T {clocked foot, evaluates on the rising edge} 460 980 0 0 0.2 0.2 {}
+T {clocked foot, evaluates on the rising edge; 1.68 um, as at 0.42 um its threshold sigma moved the lock by 10 ps} 460 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1040 0 0 {name=MD1
 W=0.84
 L=0.15
@@ -546,7 +546,7 @@ C {lab_pin.sym} 1280 1010 0 1 {name=l_MD2_S sig_type=std_logic lab=stack_D}
 C {lab_pin.sym} 1280 1040 0 1 {name=l_MD2_B sig_type=std_logic lab=vdd}
 T {dynamic flop, charges a while the clock is low} 1300 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MD3
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -563,9 +563,9 @@ C {lab_pin.sym} 1700 1010 0 1 {name=l_MD3_D sig_type=std_logic lab=a_D}
 C {lab_pin.sym} 1660 1040 0 0 {name=l_MD3_G sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1700 1070 0 1 {name=l_MD3_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1040 0 1 {name=l_MD3_B sig_type=std_logic lab=vss}
-T {dynamic flop reset} 1720 980 0 0 0.2 0.2 {}
+T {dynamic flop reset; 1.68 um, as at 0.42 um its threshold sigma moved the lock by 11 ps} 1720 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1040 0 0 {name=MD4
-W=0.84
+W=3.36
 L=0.15
 nf=1
 mult=1
@@ -582,9 +582,9 @@ C {lab_pin.sym} 2120 1070 0 1 {name=l_MD4_D sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 2080 1040 0 0 {name=l_MD4_G sig_type=std_logic lab=a_D}
 C {lab_pin.sym} 2120 1010 0 1 {name=l_MD4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1040 0 1 {name=l_MD4_B sig_type=std_logic lab=vdd}
-T {dynamic flop second stage} 2140 980 0 0 0.2 0.2 {}
+T {dynamic flop second stage; 3.36 um, as at 0.84 um its threshold sigma moved the lock by 12 ps} 2140 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MD5
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -601,9 +601,9 @@ C {lab_pin.sym} 20 1270 0 1 {name=l_MD5_D sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} -20 1300 0 0 {name=l_MD5_G sig_type=std_logic lab=a_D}
 C {lab_pin.sym} 20 1330 0 1 {name=l_MD5_S sig_type=std_logic lab=foot_D}
 C {lab_pin.sym} 20 1300 0 1 {name=l_MD5_B sig_type=std_logic lab=vss}
-T {dynamic flop second stage} 40 1240 0 0 0.2 0.2 {}
+T {dynamic flop second stage; 1.68 um to match MU5} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1300 0 0 {name=MD6
-W=0.42
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -620,7 +620,7 @@ C {lab_pin.sym} 440 1270 0 1 {name=l_MD6_D sig_type=std_logic lab=foot_D}
 C {lab_pin.sym} 400 1300 0 0 {name=l_MD6_G sig_type=std_logic lab=clock_fb}
 C {lab_pin.sym} 440 1330 0 1 {name=l_MD6_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1300 0 1 {name=l_MD6_B sig_type=std_logic lab=vss}
-T {clocked foot, evaluates on the rising edge} 460 1240 0 0 0.2 0.2 {}
+T {clocked foot, evaluates on the rising edge; 1.68 um to match MU6} 460 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1300 0 0 {name=MO1
 W=1.68
 L=0.15
