@@ -206,14 +206,19 @@ a case needed one.
        slow_cold the held pump's sources fell 2 uA short of its tails, the
        5 uA dummy follower ran out and the dummy node fell to 0.25 V, which
        flattened the early side of the pump's transfer. The follower now
-       has 15 uA. The table and the sweeps are in the note on the lock
-       offset.
+       has 15 uA. The lock search read the window charge with Simpson's
+       rule over sense currents that ring at the time step, which bent the
+       tt transfer flat on the early side. It now reads the charge from an
+       integrating capacitor in its deck, and the flops' nfets are
+       1.68/0.15 um (27.7 mV sigma). The table and the sweeps are in the
+       note on the lock offset.
      - ``phase_spacing`` (row ``lock_offset``, 30 samples at every corner);
        ``cp_loop`` in each pulse state. The worst offsets of 30 samples were
        41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot with the 5 uA
        follower. With 15 uA and the lock search of L15 they are 41.7,
-       35.99 and 41.93 ps (23 Dec 2026), so the row is still open at tt and
-       fast_hot.
+       35.99 and 41.93 ps (23 Dec 2026). With the new charge reading and
+       the resized flops they are 18.69 ps at tt and 23.05 ps at fast_hot
+       (23 Dec 2026), so the row is met at both.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a

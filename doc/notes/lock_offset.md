@@ -55,7 +55,7 @@ A held sweep shows why every worst offset lies on the early side. scripts/lock_s
 |---|---|---|---|---|---|---|---|
 | charge of a period (aC) | -204 | -204 | -236 | -152 | -107 | +33 | +85 |
 
-On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The flat part at slow_cold is traced below. The shallow early side at tt has not been traced.
+On the late side the pump gives about 9 aC per ps. On the early side the charge is nearly flat for some 25 ps at tt (about 3.8 aC per ps from 40 to 12 ps early), and at slow_cold it does not rise at all from 51 to 33 ps early. A charge of 100 aC from mismatch therefore moves the zero by about 11 ps when it pushes tapn7 late and by 25 ps or more when it pushes it early, and at slow_cold a zero can land anywhere on the flat part. The flat part at slow_cold is traced below. The shallow early side at tt came from the reading of the window charge (section Charge reading and flop sizes).
 
 ## Dummy node at slow_cold
 
@@ -75,7 +75,7 @@ The follower's tail (MA1) is now 15 uA at W=9.6, with MA2 to MA5 at W=6. The sam
 | charge, 5 uA follower (aC) | -204 | -204 | -236 | -152 | -107 | +33 | +85 |
 | charge, 15 uA follower (aC) | -368 | -315 | -256 | -172 | -64 | +10 | +70 |
 
-The slow_cold transfer now rises through the whole range, at 6 to 13 aC per ps. The tt sweep is unchanged to within 2 aC, so the shallow early side at tt has another cause, which has not been traced. cmfb_phase_margin at tt is 75.0 degrees (`signoff sim signoff/haytap.toml cp_loop --corner tt --out build/runs/cp4.tt`).
+The slow_cold transfer now rises through the whole range, at 6 to 13 aC per ps. The tt sweep is unchanged to within 2 aC, so the shallow early side at tt has another cause (section Charge reading and flop sizes). cmfb_phase_margin at tt is 75.0 degrees (`signoff sim signoff/haytap.toml cp_loop --corner tt --out build/runs/cp4.tt`).
 
 ## Figures with the 15 uA follower
 
@@ -111,3 +111,62 @@ The flat part now crosses zero, so the charge has three zeros (near 44, 22 and 1
 MP1 and MP2 at L=4, with the common-mode diode MC7 at L=4 to keep the 2.5 to 1 ratio, halve the sources' sigma but lowered cmfb_phase_margin at tt to 53.2 degrees in the reset state (cp_loop, schematic), because the gate capacitance on cmfb doubles while the diode's transconductance falls.
 
 All of these sizes were taken back before the follower was changed. The flat part at slow_cold came from the dummy node (above), but the shallow early side at tt remains, so any new flop sizes have to be checked with the held sweep at slow_cold and tt before the 30-sample runs. Larger sources need a faster cmfb node, for example more current in the common-mode diode, to keep the margin.
+
+## Charge reading and flop sizes
+
+### What the trace showed
+
+The held sweep was run again on the nominal tt sample with the pfd outputs, the pump's source, tail, steering, pass and park nodes and the dummy node written out in the last window at each control (same deck as scripts/lock_sweep.tcl, 50 % ref_clk, schematic pfd and charge_pump, extracted dll_core, 23 Dec 2026). Times are from the ref rise at the pfd input, at half the supply.
+
+| tapn7 lateness (ps) | +16.5 | +9.7 | -3.8 | -17.3 | -30.9 | -44.5 |
+|---|---|---|---|---|---|---|
+| up rise, fall (ps) | 192, 450 | 191, 442 | 191, 434 | 191, 428 | 191, 423 | 191, 422 |
+| dn rise, fall (ps) | 220, 448 | 208, 440 | 194, 432 | 182, 427 | 166, 423 | 151, 421 |
+| up width less dn width (ps) | +30.4 | +18.3 | +4.6 | -8.0 | -25.2 | -39.9 |
+
+The pfd is not the cause. Its pulse widths follow the lateness about one for one on both sides, the reset ends up and dn within 2 ps of each other, and upb and dnb follow up and dn by 39 to 41 ps at both edges.
+
+The pump's charge does not arrive as a current times the width difference. While up and dn are both high the sense currents only ring about zero, by 1 to 2 uA from one timepoint to the next. The rising edges put charge of the opposite sign on the filter (-176 aC at 16.5 ps late, +77 aC at 44.5 ps early, between 0.1 and 0.3 ns after the ref rise), because up switches the tail to its output 39 ps before upb switches the source, and for those 39 ps both of the source's switches are off. The net charge arrives as the pulses end and in the nanoseconds after, as the pass nodes of the output cascodes (1.24 V between pulses, 1.41 V in a pulse) relax through MQ1 and MQ2.
+
+The flat part came from the reading. During a pulse the sense currents ring from one timepoint to the next by about 2 uA, and the window charge was read with meas integ, which uses Simpson's rules over equal steps. Against the trapezoidal sum of the same stored points it read 80 to 100 aC high with tapn7 18 to 32 ps late and 30 ps early, and within 25 aC of it 3 to 7 ps early, which bent the transfer flat on the early side (note on the lock search, section Window charge by Simpson's rule). The lock search now reads the charge from an integrating capacitor in its deck.
+
+### Transfer with the new reading
+
+Same sweep and conditions, the first two rows at tt from one held run each, before and after the change of reading, with the sizes before.
+
+| tapn7 lateness at tt (ps) | +9.7 | -3.8 | -17.3 | -30.9 | -44.5 | -57.8 |
+|---|---|---|---|---|---|---|
+| charge, meas integ (aC) | +178 | +75 | +18 | -75 | -197 | -359 |
+| charge, integrating capacitor (aC) | +121 | +68 | -28 | -171 | -274 | -365 |
+| charge, capacitor, resized flops (aC) | +100 | +39 | -91 | -176 | -247 | -406 |
+
+| tapn7 lateness at slow_cold (ps) | +21.3 | +13.7 | +2.6 | -8.7 | -19.6 | -30.7 | -41.6 | -52.4 |
+|---|---|---|---|---|---|---|---|---|
+| charge, capacitor, resized flops (aC) | +256 | +210 | +119 | +42 | -46 | -125 | -211 | -297 |
+
+Read with the capacitor, the early side at tt is as steep as the late side. With the sizes before, the charge rises by 7 to 11 aC per ps from 58 to 4 ps early and crosses zero once near 13 ps early, and from 4 ps early to 10 ps late it rises by 4 aC per ps. With the resized flops it rises by 4 to 12 aC per ps through the range and crosses zero once near 8 ps early. At slow_cold the resized flops give 6 to 9 aC per ps through the range and one zero near 14 ps early. Each point is the mean of two windows, which scatter by some 30 aC.
+
+### Change
+
+The flops' nfets MU3, MD3, MU5, MD5, MU6 and MD6 are 1.68/0.15 um instead of 0.42/0.15 um (threshold sigma 27.7 mV instead of 55.4 mV), and the pfets MU4 and MD4 are 3.36/0.15 um instead of 0.84/0.15 um, which keeps the 2 to 1 ratio of the second stage. The output inverters, the pump's sources and the steering switches keep their sizes. The sweeps above gave one zero and a rising transfer at tt and slow_cold before the 30-sample runs.
+
+With these sizes up rises 141 ps after the ref rise instead of 191 ps, and near lock the pulses are about 195 ps wide instead of 245 ps, because the flops' wider nfets evaluate and reset faster. The nominal tt sample locks at 8.6 ps early at 49.8 % and 1.6 ps early at 50.2 %, with the worst interval at 102.8 ps (`signoff sim signoff/haytap.toml phase_spacing --corner tt --samples 0 --out build/runs/ps1.tt`, 18 windows, 106 CPU-seconds). The nominal slow_cold sample locks at 13.4 and 12.9 ps early, with the worst interval at 143.0 ps (`--corner slow_cold --samples 0 --out build/runs/ps1.slow_cold`, 15 windows, 89 CPU-seconds).
+
+### Figures
+
+The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out FOLDER` on 23 Dec 2026, with the resized flops, the new charge reading, the extracted dll_core and the schematics of ref_buf, pfd and charge_pump. phase_spacing ran 30 mismatch samples with -j 2.
+
+| Bench, corner | Figure | Before | Now | Run folder |
+|---|---|---|---|---|
+| phase_spacing, tt | lock_offset_ps, worst | 41.7 (sample 9, early) | 18.69 (sample 25, early) | build/runs/ps.tt |
+| phase_spacing, tt | lock_offset_signed_ps, sigma | 16 | 8.7 (-18.69 to +15.14) | build/runs/ps.tt |
+| phase_spacing, tt | worst_error_ps, worst | 163.9 (sample 3) | 165.91 (sample 3) | build/runs/ps.tt |
+| phase_spacing, fast_hot | lock_offset_ps, worst | 41.93 (sample 14, late) | 23.05 (sample 13, late) | build/runs/ps.fast_hot |
+| phase_spacing, fast_hot | lock_offset_signed_ps, sigma | 17.6 | 10.3 (-16.92 to +23.05) | build/runs/ps.fast_hot |
+| phase_spacing, fast_hot | worst_error_ps, worst | 151.5 | 159.7 (sample 3) | build/runs/ps.fast_hot |
+| cp_loop, tt | phase_margin_deg | 75.0 | 75.03 | build/runs/cp_loop.tt |
+| cp_loop, slow_cold | phase_margin_deg | not run | 79.35 | build/runs/cp_loop.slow_cold |
+| dll_lock, tt | phase_error_ps | 5 | 7 | build/runs/dll_lock.tt |
+| dll_lock, tt | dll_power_uw | not run | 643.1 | build/runs/dll_lock.tt |
+| dll_lock, slow_cold | phase_error_ps | 40 | 18 | build/runs/dll_lock.slow_cold |
+| dll_lock, slow_cold | dll_power_uw | 555 | 561.4 | build/runs/dll_lock.slow_cold |
