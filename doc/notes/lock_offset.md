@@ -170,3 +170,8 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out 
 | dll_lock, tt | dll_power_uw | not run | 643.1 | build/runs/dll_lock.tt |
 | dll_lock, slow_cold | phase_error_ps | 40 | 18 | build/runs/dll_lock.slow_cold |
 | dll_lock, slow_cold | dll_power_uw | 555 | 561.4 | build/runs/dll_lock.slow_cold |
+| relock, tt | phase_error_ps | 20 | 20 | build/runs/relock.tt |
+
+The sigmas before are those of the first runs with the 5 uA follower, and the other figures before are those of the runs with the 15 uA follower and the lock search of the note on the lock search. The lock_offset row is met at tt and fast_hot. The 30 tt samples took 3044 CPU-seconds (70 to 149 s a sample, 17.5 windows on average) and the 30 fast_hot samples 3153 s (105 s a sample, 20.5 windows), against 2422 s for the tt samples before. dll_lock at slow_cold moved from 40 to 18 ps, and the worst interval rose by 2 ps at tt and by 8 ps at fast_hot, well inside 188 ps.
+
+The two changes were run together, so their shares of the improvement are not known: no 30-sample run was made with the new reading and the sizes before. The whole-column rows that take their control pair from `lock::control` (line_stop, cds, transfer and the front stop) were not run again with the new reading. The step of the rising edges, where up turns the tail before upb turns the source, is left as it is.
