@@ -189,8 +189,9 @@ a case needed one.
        corner. On the extracted line the worst of 30 is 164.6, 188.75 and
        158.7 ps at tt, slow_cold and fast_hot. With the 15 uA dummy follower
        of charge_pump (L2) and the lock search of L15 it is 163.9, 186.78
-       and 151.5 ps (23 Dec 2026), so the row is met at every corner,
-       slow_cold by 1.2 ps.
+       and 151.5 ps (23 Dec 2026). With the charge reading and the pfd
+       flops of L2 it is 165.91, 184.5 and 159.7 ps (23 Dec 2026), so the
+       row is met at every corner, slow_cold by 3.5 ps.
    * - L2
      - serious
      - The pump's tails and sources stayed on and were only steered between
@@ -217,8 +218,8 @@ a case needed one.
        41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot with the 5 uA
        follower. With 15 uA and the lock search of L15 they are 41.7,
        35.99 and 41.93 ps (23 Dec 2026). With the new charge reading and
-       the resized flops they are 18.69 ps at tt and 23.05 ps at fast_hot
-       (23 Dec 2026), so the row is met at both.
+       the resized flops they are 18.69, 29.13 and 23.05 ps (23 Dec 2026), so
+       the row is met at every corner.
    * - L3
      - serious
      - comparator_noise integrated at o3, whose 0.5 MHz pole belongs to a

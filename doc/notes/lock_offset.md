@@ -1,6 +1,6 @@
 # Lock offset under mismatch
 
-The lock offset is tapn7's rise against the ref rise at the control where pfd and charge_pump put no net charge on the loop filter, found by the lock search (note on the lock search). With 30 mismatch samples on the extracted line, the worst offsets were 41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot, all with tapn7 early, and the signed sigma was about 16, 29.5 and 17.6 ps. The row allows 40 ps.
+The lock offset is tapn7's rise against the ref rise at the control where pfd and charge_pump put no net charge on the loop filter, found by the lock search (note on the lock search). With 30 mismatch samples on the extracted line, the worst offsets were 41.6, 67.7 and 42.2 ps at tt, slow_cold and fast_hot, all with tapn7 early, and the signed sigma was about 16, 29.5 and 17.6 ps. With the resized flops and the charge reading of the section Charge reading and flop sizes they are 18.69, 29.13 and 23.05 ps, and the sigma is 8.7, 7.9 and 10.3 ps. The row allows 40 ps.
 
 ## Contribution table
 
@@ -86,6 +86,9 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER` on 22
 | phase_spacing, slow_cold, 30 samples | lock_offset_ps, worst | 67.7 | 35.09 (sample 14, late) | build/runs/ps.slow_cold |
 | phase_spacing, slow_cold, 30 samples | lock_offset_signed_ps, sigma | 29.5 | 20.3 (-33.98 to +35.09) | build/runs/ps.slow_cold |
 | phase_spacing, slow_cold, 30 samples | worst_error_ps, worst | 188.75 (sample 11) | 186.76 (sample 11) | build/runs/ps.slow_cold |
+| phase_spacing, slow_cold | lock_offset_ps, worst | 35.99 | 29.13 (sample 29, early) | build/runs/ps.slow_cold |
+| phase_spacing, slow_cold | lock_offset_signed_ps, sigma | 20.3 | 7.9 (-29.13 to +7.69) | build/runs/ps.slow_cold |
+| phase_spacing, slow_cold | worst_error_ps, worst | 186.76 (sample 11) | 184.5 (sample 11) | build/runs/ps.slow_cold |
 | cp_loop, tt | phase_margin_deg | 75.0 | 75.0 | build/runs/cp4.tt |
 | dll_lock, tt | phase_error_ps | 4 | 5 | build/runs/dll_lock.tt |
 | dll_lock, slow_cold | phase_error_ps | 40 | 40 | build/runs/dll_lock.slow_cold |
@@ -172,6 +175,6 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out 
 | dll_lock, slow_cold | dll_power_uw | 555 | 561.4 | build/runs/dll_lock.slow_cold |
 | relock, tt | phase_error_ps | 20 | 20 | build/runs/relock.tt |
 
-The sigmas before are those of the first runs with the 5 uA follower, and the other figures before are those of the runs with the 15 uA follower and the lock search of the note on the lock search. The lock_offset row is met at tt and fast_hot. The 30 tt samples took 3044 CPU-seconds (70 to 149 s a sample, 17.5 windows on average) and the 30 fast_hot samples 3153 s (105 s a sample, 20.5 windows), against 2422 s for the tt samples before. dll_lock at slow_cold moved from 40 to 18 ps, and the worst interval rose by 2 ps at tt and by 8 ps at fast_hot, well inside 188 ps.
+The sigmas before at tt and fast_hot are those of the first runs with the 5 uA follower, and the other figures before are those of the runs with the 15 uA follower and the lock search of the note on the lock search. The lock_offset row is met at every corner, with 11 ps of margin at slow_cold, where the worst samples lie early. The 30 tt samples took 3044 CPU-seconds (70 to 149 s a sample, 17.5 windows on average) the 30 fast_hot samples 3153 s (105 s a sample, 20.5 windows) and the 30 slow_cold samples 2118 s (71 s a sample), against 2422 s for the tt samples before. dll_lock at slow_cold moved from 40 to 18 ps. The worst interval rose by 2 ps at tt and by 8 ps at fast_hot and fell by 2.3 ps at slow_cold, where the phase_spacing row keeps 3.5 ps of margin.
 
 The two changes were run together, so their shares of the improvement are not known: no 30-sample run was made with the new reading and the sizes before. The whole-column rows that take their control pair from `lock::control` (line_stop, cds, transfer and the front stop) were not run again with the new reading. The step of the rising edges, where up turns the tail before upb turns the source, is left as it is.
