@@ -35,8 +35,9 @@ rhold_p vcp hold_p 1k
 rhold_n vcn hold_n 1k
 vhold hold_p hold_n 0
 
-* current injection of the Tian probe; Vcmfb inside the pump carries the voltage
+* current injections of the Tian probes; Vcmfb and Vcorrector inside the pump carry the voltage
 iinject 0 xpump.cmfb_gate dc 0 ac 0
+iinject_corrector 0 xpump.corrector_gate dc 0 ac 0
 
 .csparam vdd_level={vdd}
 
@@ -46,36 +47,60 @@ setcs dll_lib = $ROOT/benches/lib
 set extreme_low = 1e30
 set extreme_high = -1e30
 
-* Between pulses every source is parked on the dummy node and the common mode floats,
-* so the loop is closed only while a pulse is high: up (1), dn (2) or both (3).
-foreach state 3 1 2
-if $state = 2
-  alter vup_in dc = 0
-else
+* Between pulses every source is parked on the dummy node, so the pulse loop through cmfb
+* is closed only while a pulse is high: up (1), dn (2) or both (3). The corrector is always
+* on, so its own loop is also taken with no pulse (0), where the pulse loop is open.
+foreach state 0 3 1 2
+if $state = 1 | $state = 3
   alter vup_in dc = $&vdd_level
-end
-if $state = 1
-  alter vdn_in dc = 0
 else
+  alter vup_in dc = 0
+end
+if $state = 2 | $state = 3
   alter vdn_in dc = $&vdd_level
+else
+  alter vdn_in dc = 0
 end
 
 * the lock points of every corner lie inside this span of vcp - vcn
 foreach control -0.4 -0.2 0 0.2 0.4
   alter vhold dc = $control
-  alter @v.xpump.vcmfb[acmag] = 1
+
+  if $state > 0
+    alter @v.xpump.vcmfb[acmag] = 1
+    alter @v.xpump.vcorrector[acmag] = 0
+    alter @iinject[acmag] = 0
+    alter @iinject_corrector[acmag] = 0
+    ac dec 50 100 10g
+    set tian_voltage_plot = $curplot
+
+    alter @v.xpump.vcmfb[acmag] = 0
+    alter @iinject[acmag] = 1
+    ac dec 50 100 10g
+    set tian_return = "v(xpump.cmfb)"
+    set tian_drive = "v(xpump.cmfb_gate)"
+    set tian_current = "i(v.xpump.vcmfb)"
+    source $dll_lib/loop_margin.ngs
+    echo state $state, control $control V, cmfb: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
+    set extreme_value = $loop_margin
+    source $dll_lib/extremes.ngs
+  end
+
+  alter @v.xpump.vcmfb[acmag] = 0
+  alter @v.xpump.vcorrector[acmag] = 1
   alter @iinject[acmag] = 0
+  alter @iinject_corrector[acmag] = 0
   ac dec 50 100 10g
   set tian_voltage_plot = $curplot
 
-  alter @v.xpump.vcmfb[acmag] = 0
-  alter @iinject[acmag] = 1
+  alter @v.xpump.vcorrector[acmag] = 0
+  alter @iinject_corrector[acmag] = 1
   ac dec 50 100 10g
-  set tian_return = "v(xpump.cmfb)"
-  set tian_drive = "v(xpump.cmfb_gate)"
-  set tian_current = "i(v.xpump.vcmfb)"
+  set tian_return = "v(xpump.corrector)"
+  set tian_drive = "v(xpump.corrector_gate)"
+  set tian_current = "i(v.xpump.vcorrector)"
   source $dll_lib/loop_margin.ngs
-  echo state $state, control $control V: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
+  echo state $state, control $control V, corrector: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
   set extreme_value = $loop_margin
   source $dll_lib/extremes.ngs
 end
