@@ -14,6 +14,8 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=vcn}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {opin.sym} -400 400 0 0 {name=p11 lab=nbias}
+C {opin.sym} -400 440 0 0 {name=p12 lab=vref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB0
 W=4
 L=2
@@ -1141,368 +1143,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2860 0 0 {name=C3 model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 1680 2830 0 0 {name=l_C3_c0 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1680 2890 0 0 {name=l_C3_c1 sig_type=std_logic lab=vss}
 T {dominant pole of the dummy buffer, takes the switching steps} 1720 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2860 0 0 {name=MR1
-W=4
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 2830 0 1 {name=l_MR1_D sig_type=std_logic lab=corrector_tail1}
-C {lab_pin.sym} 2080 2860 0 0 {name=l_MR1_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2120 2890 0 1 {name=l_MR1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 2860 0 1 {name=l_MR1_B sig_type=std_logic lab=vss}
-T {corrector pair tail, 4 uA} 2140 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=MR2
-W=4
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3090 0 1 {name=l_MR2_D sig_type=std_logic lab=corrector_tail2}
-C {lab_pin.sym} -20 3120 0 0 {name=l_MR2_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 20 3150 0 1 {name=l_MR2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3120 0 1 {name=l_MR2_B sig_type=std_logic lab=vss}
-T {corrector pair tail, 4 uA} 40 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 3120 0 0 {name=MR3
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 440 3090 0 1 {name=l_MR3_D sig_type=std_logic lab=corrector_sense}
-C {lab_pin.sym} 400 3120 0 0 {name=l_MR3_G sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 440 3150 0 1 {name=l_MR3_S sig_type=std_logic lab=corrector_tail1}
-C {lab_pin.sym} 440 3120 0 1 {name=l_MR3_B sig_type=std_logic lab=vss}
-T {corrector input, W=1 holds the loop near 8 uA/V a node for its margin} 460 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 3120 0 0 {name=MR4
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 860 3090 0 1 {name=l_MR4_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 3120 0 0 {name=l_MR4_G sig_type=std_logic lab=vref}
-C {lab_pin.sym} 860 3150 0 1 {name=l_MR4_S sig_type=std_logic lab=corrector_tail1}
-C {lab_pin.sym} 860 3120 0 1 {name=l_MR4_B sig_type=std_logic lab=vss}
-T {corrector reference side} 880 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 3120 0 0 {name=MR5
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 3090 0 1 {name=l_MR5_D sig_type=std_logic lab=corrector_sense}
-C {lab_pin.sym} 1240 3120 0 0 {name=l_MR5_G sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1280 3150 0 1 {name=l_MR5_S sig_type=std_logic lab=corrector_tail2}
-C {lab_pin.sym} 1280 3120 0 1 {name=l_MR5_B sig_type=std_logic lab=vss}
-T {corrector input, W=1 holds the loop near 8 uA/V a node for its margin} 1300 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 3120 0 0 {name=MR6
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 3090 0 1 {name=l_MR6_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 3120 0 0 {name=l_MR6_G sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1700 3150 0 1 {name=l_MR6_S sig_type=std_logic lab=corrector_tail2}
-C {lab_pin.sym} 1700 3120 0 1 {name=l_MR6_B sig_type=std_logic lab=vss}
-T {corrector reference side} 1720 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 3120 0 0 {name=MR7
-W=8
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 3150 0 1 {name=l_MR7_D sig_type=std_logic lab=corrector_sense}
-C {lab_pin.sym} 2080 3120 0 0 {name=l_MR7_G sig_type=std_logic lab=corrector_sense}
-C {lab_pin.sym} 2120 3090 0 1 {name=l_MR7_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 3120 0 1 {name=l_MR7_B sig_type=std_logic lab=vdd}
-T {corrector fold diode; its error is common to both outputs} 2140 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3380 0 0 {name=MR8
-W=8
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3410 0 1 {name=l_MR8_D sig_type=std_logic lab=corrector}
-C {lab_pin.sym} -20 3380 0 0 {name=l_MR8_G sig_type=std_logic lab=corrector_sense}
-C {lab_pin.sym} 20 3350 0 1 {name=l_MR8_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 3380 0 1 {name=l_MR8_B sig_type=std_logic lab=vdd}
-T {corrector fold, 1 to 1} 40 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 3380 0 0 {name=MR9
-W=2
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 3350 0 1 {name=l_MR9_D sig_type=std_logic lab=corrector}
-C {lab_pin.sym} 400 3380 0 0 {name=l_MR9_G sig_type=std_logic lab=corrector}
-C {lab_pin.sym} 440 3410 0 1 {name=l_MR9_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 3380 0 1 {name=l_MR9_B sig_type=std_logic lab=vss}
-T {corrector diode, 3.3 uA; short so the loop pole sits above 2 MHz, its error is common to both outputs} 460 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3380 0 0 {name=MR10
-W=2.4
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 3350 0 1 {name=l_MR10_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 3380 0 0 {name=l_MR10_G sig_type=std_logic lab=corrector_gate}
-C {lab_pin.sym} 860 3410 0 1 {name=l_MR10_S sig_type=std_logic lab=corrector_sink_p}
-C {lab_pin.sym} 860 3380 0 1 {name=l_MR10_B sig_type=std_logic lab=vss}
-T {corrector sink from vcp, 1 uA; two halves in series give L=40 for matching} 880 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3380 0 0 {name=MR11
-W=2.4
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 3350 0 1 {name=l_MR11_D sig_type=std_logic lab=corrector_sink_p}
-C {lab_pin.sym} 1240 3380 0 0 {name=l_MR11_G sig_type=std_logic lab=corrector_gate}
-C {lab_pin.sym} 1280 3410 0 1 {name=l_MR11_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 3380 0 1 {name=l_MR11_B sig_type=std_logic lab=vss}
-T {corrector sink from vcp, lower half} 1300 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3380 0 0 {name=MR12
-W=2.4
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 3350 0 1 {name=l_MR12_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1660 3380 0 0 {name=l_MR12_G sig_type=std_logic lab=corrector_gate}
-C {lab_pin.sym} 1700 3410 0 1 {name=l_MR12_S sig_type=std_logic lab=corrector_sink_n}
-C {lab_pin.sym} 1700 3380 0 1 {name=l_MR12_B sig_type=std_logic lab=vss}
-T {corrector sink from vcn, 1 uA; two halves in series give L=40 for matching} 1720 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3380 0 0 {name=MR13
-W=2.4
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 3350 0 1 {name=l_MR13_D sig_type=std_logic lab=corrector_sink_n}
-C {lab_pin.sym} 2080 3380 0 0 {name=l_MR13_G sig_type=std_logic lab=corrector_gate}
-C {lab_pin.sym} 2120 3410 0 1 {name=l_MR13_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 3380 0 1 {name=l_MR13_B sig_type=std_logic lab=vss}
-T {corrector sink from vcn, lower half} 2140 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=MR14
-W=2.2
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3610 0 1 {name=l_MR14_D sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} -20 3640 0 0 {name=l_MR14_G sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 20 3670 0 1 {name=l_MR14_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3640 0 1 {name=l_MR14_B sig_type=std_logic lab=vss}
-T {fixed source bias, 1 uA} 40 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3640 0 0 {name=MR15
-W=4
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 3670 0 1 {name=l_MR15_D sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 400 3640 0 0 {name=l_MR15_G sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 440 3610 0 1 {name=l_MR15_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 3640 0 1 {name=l_MR15_B sig_type=std_logic lab=vdd}
-T {fixed source bias diode} 460 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3640 0 0 {name=MR16
-W=16
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 3670 0 1 {name=l_MR16_D sig_type=std_logic lab=corrector_source_p}
-C {lab_pin.sym} 820 3640 0 0 {name=l_MR16_G sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 860 3610 0 1 {name=l_MR16_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 3640 0 1 {name=l_MR16_B sig_type=std_logic lab=vdd}
-T {fixed source into vcp, 1 uA; two halves in series give L=40 for matching} 880 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3640 0 0 {name=MR17
-W=16
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 3670 0 1 {name=l_MR17_D sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1240 3640 0 0 {name=l_MR17_G sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 1280 3610 0 1 {name=l_MR17_S sig_type=std_logic lab=corrector_source_p}
-C {lab_pin.sym} 1280 3640 0 1 {name=l_MR17_B sig_type=std_logic lab=vdd}
-T {fixed source into vcp, lower half} 1300 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3640 0 0 {name=MR18
-W=16
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 3670 0 1 {name=l_MR18_D sig_type=std_logic lab=corrector_source_n}
-C {lab_pin.sym} 1660 3640 0 0 {name=l_MR18_G sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 1700 3610 0 1 {name=l_MR18_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 3640 0 1 {name=l_MR18_B sig_type=std_logic lab=vdd}
-T {fixed source into vcn, 1 uA; two halves in series give L=40 for matching} 1720 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3640 0 0 {name=MR19
-W=16
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 3670 0 1 {name=l_MR19_D sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2080 3640 0 0 {name=l_MR19_G sig_type=std_logic lab=corrector_bias}
-C {lab_pin.sym} 2120 3610 0 1 {name=l_MR19_S sig_type=std_logic lab=corrector_source_n}
-C {lab_pin.sym} 2120 3640 0 1 {name=l_MR19_B sig_type=std_logic lab=vdd}
-T {fixed source into vcn, lower half} 2140 3580 0 0 0.2 0.2 {}
-C {ammeter.sym} 0 3900 0 0 {name=Vcorrector savecurrent=false spice_ignore=0}
-C {lab_pin.sym} 0 3870 0 0 {name=l_Vcorrector_p sig_type=std_logic lab=corrector}
-C {lab_pin.sym} 0 3930 0 0 {name=l_Vcorrector_m sig_type=std_logic lab=corrector_gate}
-T {corrector loop probe, a short in layout} 40 3840 0 0 0.2 0.2 {}
