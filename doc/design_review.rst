@@ -305,16 +305,21 @@ a case needed one.
      - ``dll_lock`` at every corner (note on the loop lock).
    * - L12
      - serious
-     - After a stopped reference at slow_cold the loop trails the slow
-       return of the pump's common mode: relock_phase_error is 59 ps at
-       slow_cold (extracted line), and dll_lock at slow_cold stands at
-       40 ps with the common mode still 50 mV below its reference. With the
-       15 uA dummy follower (L2) relock reads 49 ps at slow_cold and
-       dll_lock stays at 40 ps.
-     - Open: the common-mode loop of charge_pump acts only during the pump
-       pulses. It is listed in ``signoff/pending``.
-     - ``relock`` and ``dll_lock`` at every corner; the crossings in the
-       note on the crossings.
+     - After a stopped reference at slow_cold the loop trailed the slow
+       return of the pump's common mode: relock_phase_error was 59 ps at
+       slow_cold (extracted line), and 49 ps with the 15 uA dummy follower
+       (L2). dll_lock at slow_cold stood at 40 ps with the common mode
+       50 mV below its reference. The pulse loop acts only during the pump
+       pulses (6 % of the period at slow_cold), and its sources fall short
+       of its tails there.
+     - An always-on corrector (pump_corrector, about 8 uA/V and 1 uA into
+       each filter node) returns the common mode before the row's window.
+       relock reads 14, 25 and 5 ps and dll_lock at slow_cold 16 ps. The
+       corrector is a cell of its own after dll_core, so the mismatch draws
+       of the other blocks are unchanged.
+     - ``relock`` and ``dll_lock`` at every corner, ``cp_loop`` with the
+       corrector's own probe, ``phase_spacing`` for the corrector's
+       mismatch (note on the common-mode return of the pump).
    * - L13
      - serious
      - A clean clone under a path with capitals voided dll_lock, relock,
