@@ -62,5 +62,9 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out 
 | dll_lock, slow_cold | phase_error_ps | 40 | 16 | dll_lock.slow_cold |
 | dll_lock, slow_cold | lock_time_us | 2.87 | 0.48 | dll_lock.slow_cold |
 | dll_lock, slow_cold | dll_power_uw | 555 | 561 | dll_lock.slow_cold |
+| dll_lock, tt | phase_error_ps | 5 | 16 | dll_lock.tt |
+| phase_spacing, slow_cold, 30 samples | lock_offset_ps, worst | 35.99 (sample 14) | 35.75 (sample 14, late) | ps.slow_cold |
+| phase_spacing, slow_cold, 30 samples | lock_offset_signed_ps, sigma | 20.3 | 20.3 | ps.slow_cold |
+| phase_spacing, slow_cold, 30 samples | worst_error_ps, worst | 186.78 (sample 11) | 186.70 (sample 11) | ps.slow_cold |
 
-The pulse loop's own worst margin is 72.7, 78.6 and 67.8 degrees at tt, slow_cold and fast_hot, and the worst margin of cp_loop is now the corrector's with no pulse high. At fast_hot it is 2.9 degrees above the row's limit, so a faster corrector needs a smaller sink area or a higher diode current first. The crossings have not been run with the corrector.
+The pulse loop's own worst margin is 72.7, 78.6 and 67.8 degrees at tt, slow_cold and fast_hot, and the worst margin of cp_loop is now the corrector's with no pulse high. At fast_hot it is 2.9 degrees above the row's limit, so a faster corrector needs a smaller sink area or a higher diode current first. dll_lock at tt reads 16 ps against 5 ps before, which is the spread of this row between runs with different step histories (note on the loop lock). In phase_spacing at slow_cold (`-j 1`) each sample's lock offset moved by 4.3 ps or less against the run before the corrector, and its worst_error_ps by 1.5 ps or less. The crossings have not been run with the corrector.
