@@ -20,16 +20,13 @@ xdn dn_in vss vss vdd vdd dn sky130_fd_sc_hd__buf_2
 xdnb dn_in vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 xstart vdd vss vss vdd vdd start sky130_fd_sc_hd__buf_2
 
-xpump up upb dn dnb start vcp vcn ibias vdd vss pump_nbias pump_vref charge_pump
+xpump up upb dn dnb start vcp vcn ibias vdd vss charge_pump
 
 * the line loads the control pair, with its input at rest
 vline_p ref_p 0 0
 vline_n ref_n 0 {vdd}
 xcore ref_p ref_n vcp vcn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vdd vss dll_core
-
-* the corrector follows the line so that the mismatch draws of the blocks ahead of it stay
-xcorrector vcp vcn pump_nbias pump_vref vdd vss pump_corrector
 
 * The phase loop holds only the difference of the pair, so a floating source
 * through two equal resistors stands for it and leaves the common mode free.
@@ -38,9 +35,8 @@ rhold_p vcp hold_p 1k
 rhold_n vcn hold_n 1k
 vhold hold_p hold_n 0
 
-* current injections of the Tian probes; Vcmfb in the pump and Vcorrector in the corrector carry the voltage
+* current injection of the Tian probe; Vcmfb inside the pump carries the voltage
 iinject 0 xpump.cmfb_gate dc 0 ac 0
-iinject_corrector 0 xcorrector.corrector_gate dc 0 ac 0
 
 .csparam vdd_level={vdd}
 
@@ -50,60 +46,36 @@ setcs dll_lib = $ROOT/benches/lib
 set extreme_low = 1e30
 set extreme_high = -1e30
 
-* Between pulses every source is parked on the dummy node, so the pulse loop through cmfb
-* is closed only while a pulse is high: up (1), dn (2) or both (3). The corrector is always
-* on, so its own loop is also taken with no pulse (0), where the pulse loop is open.
-foreach state 0 3 1 2
-if $state = 1 | $state = 3
-  alter vup_in dc = $&vdd_level
-else
+* Between pulses every source is parked on the dummy node and the common mode floats,
+* so the loop is closed only while a pulse is high: up (1), dn (2) or both (3).
+foreach state 3 1 2
+if $state = 2
   alter vup_in dc = 0
-end
-if $state = 2 | $state = 3
-  alter vdn_in dc = $&vdd_level
 else
+  alter vup_in dc = $&vdd_level
+end
+if $state = 1
   alter vdn_in dc = 0
+else
+  alter vdn_in dc = $&vdd_level
 end
 
 * the lock points of every corner lie inside this span of vcp - vcn
 foreach control -0.4 -0.2 0 0.2 0.4
   alter vhold dc = $control
-
-  if $state > 0
-    alter @v.xpump.vcmfb[acmag] = 1
-    alter @v.xcorrector.vcorrector[acmag] = 0
-    alter @iinject[acmag] = 0
-    alter @iinject_corrector[acmag] = 0
-    ac dec 50 100 10g
-    set tian_voltage_plot = $curplot
-
-    alter @v.xpump.vcmfb[acmag] = 0
-    alter @iinject[acmag] = 1
-    ac dec 50 100 10g
-    set tian_return = "v(xpump.cmfb)"
-    set tian_drive = "v(xpump.cmfb_gate)"
-    set tian_current = "i(v.xpump.vcmfb)"
-    source $dll_lib/loop_margin.ngs
-    echo state $state, control $control V, cmfb: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
-    set extreme_value = $loop_margin
-    source $dll_lib/extremes.ngs
-  end
-
-  alter @v.xpump.vcmfb[acmag] = 0
-  alter @v.xcorrector.vcorrector[acmag] = 1
+  alter @v.xpump.vcmfb[acmag] = 1
   alter @iinject[acmag] = 0
-  alter @iinject_corrector[acmag] = 0
   ac dec 50 100 10g
   set tian_voltage_plot = $curplot
 
-  alter @v.xcorrector.vcorrector[acmag] = 0
-  alter @iinject_corrector[acmag] = 1
+  alter @v.xpump.vcmfb[acmag] = 0
+  alter @iinject[acmag] = 1
   ac dec 50 100 10g
-  set tian_return = "v(xcorrector.corrector)"
-  set tian_drive = "v(xcorrector.corrector_gate)"
-  set tian_current = "i(v.xcorrector.vcorrector)"
+  set tian_return = "v(xpump.cmfb)"
+  set tian_drive = "v(xpump.cmfb_gate)"
+  set tian_current = "i(v.xpump.vcmfb)"
   source $dll_lib/loop_margin.ngs
-  echo state $state, control $control V, corrector: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
+  echo state $state, control $control V: $loop_dc_db dB at 100 Hz, margin $loop_margin deg
   set extreme_value = $loop_margin
   source $dll_lib/extremes.ngs
 end

@@ -14,8 +14,6 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=vcn}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {opin.sym} -400 400 0 0 {name=p11 lab=nbias}
-C {opin.sym} -400 440 0 0 {name=p12 lab=vref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB0
 W=4
 L=2

@@ -253,9 +253,12 @@ a case needed one.
        cells kept as transistor loads on ref, the taps and stop, and its
        transistor timing is held by ``front_stop`` and ``line_stop`` at every
        corner. The lock from power-up in the rows became the open-loop search.
-       A row still costs about 41 to 44 CPU-minutes, mostly device evaluation
-       at the line's edge rate, so the budget stays open (``ci_budget`` in
-       ``signoff/pending``; note on the cost of the whole-column rows).
+       The capture flops on the taps are their D input stages and the static
+       lines leave their hd buffers, which cut a row to 0.76 of its CPU with
+       the same codes. A row still costs about 30 CPU-minutes, mostly device
+       evaluation at the line's edge rate, so the budget stays open
+       (``ci_budget`` in ``signoff/pending``; note on the cost of the
+       whole-column rows).
      - The CPU-minutes of each bench in the README's bench table.
    * - L6
      - moderate
@@ -311,21 +314,20 @@ a case needed one.
      - ``dll_lock`` at every corner (note on the loop lock).
    * - L12
      - serious
-     - After a stopped reference at slow_cold the loop trailed the slow
-       return of the pump's common mode: relock_phase_error was 59 ps at
-       slow_cold (extracted line), and 49 ps with the 15 uA dummy follower
-       (L2). dll_lock at slow_cold stood at 40 ps with the common mode
-       50 mV below its reference. The pulse loop acts only during the pump
-       pulses (6 % of the period at slow_cold), and its sources fall short
-       of its tails there.
-     - An always-on corrector (pump_corrector, about 8 uA/V and 1 uA into
-       each filter node) returns the common mode before the row's window.
-       relock reads 14, 25 and 5 ps and dll_lock at slow_cold 16 ps. The
-       corrector is a cell of its own after dll_core, so the mismatch draws
-       of the other blocks are unchanged.
-     - ``relock`` and ``dll_lock`` at every corner, ``cp_loop`` with the
-       corrector's own probe, ``phase_spacing`` for the corrector's
-       mismatch (note on the common-mode return of the pump).
+     - After a stopped reference at slow_cold the loop trails the slow
+       return of the pump's common mode: relock_phase_error is 59 ps at
+       slow_cold (extracted line), and dll_lock at slow_cold stands at
+       40 ps with the common mode still 50 mV below its reference. With the
+       15 uA dummy follower (L2) relock reads 49 ps at slow_cold and
+       dll_lock stays at 40 ps.
+     - Open: the common-mode loop of charge_pump acts only during the pump
+       pulses. An always-on corrector brought relock to 14, 25 and 5 ps and
+       dll_lock at slow_cold to 16 ps, but with the resized pfd flops of L2
+       dll_lock at tt ran out to 78 ps with the common mode 0.19 V below its
+       reference, so it was taken out (note on the common-mode return of
+       the pump). The row is listed in ``signoff/pending``.
+     - ``relock`` and ``dll_lock`` at every corner; the crossings in the
+       note on the crossings.
    * - L13
      - serious
      - A clean clone under a path with capitals voided dll_lock, relock,

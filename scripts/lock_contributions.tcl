@@ -11,7 +11,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach library {mismatch lock} {source [file join $root benches lib $library.tcl]}
 
-set cells {pfd charge_pump pump_corrector ref_buf}
+set cells {pfd charge_pump ref_buf}
 set workers 2
 
 proc slurp {path} {

@@ -29,12 +29,11 @@ test lock-deck-loads "the caller's loads and the held pair are in the deck" -set
     list [string match "lock title\n*" $text] \
         [expr {[lsearch -exact [split $text \n] "xload tap3 vss extra_load"] >= 0}] \
         [regexp -line {^ehold_p vcp mid_p control 0 0.5$} $text] \
-        [regexp -line {^xpump up upb dn dnb vdd vcp vcn ibias vdd vss pump_nbias pump_vref charge_pump$} $text] \
-        [regexp -line {^xcorrector vcp vcn pump_nbias pump_vref vdd vss pump_corrector$} $text]
+        [regexp -line {^xpump up upb dn dnb vdd vcp vcn ibias vdd vss charge_pump$} $text]
 } -cleanup {
     array unset ::env SIGNOFF_*
     array set ::env [array get saved SIGNOFF_*]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1}
 
 test lock-start-corner "a known corner starts near its lock, any other from the middle" -body {
     list [lock::start_control tt] [lock::start_control fast_hot] [lock::start_control nokit_corner]

@@ -353,10 +353,9 @@ proc lock::deck {title extra} {
         "vstart pfd_start 0 pwl(0 0 0.5n 0 0.6n \{vdd\})" \
         "xbuf ref_clk ref_p ref_n ref vdd vss ref_buf" \
         "xpfd ref tapn7 pfd_start up upb dn dnb vdd vss pfd" \
-        "xpump up upb dn dnb vdd vcp vcn ibias vdd vss pump_nbias pump_vref charge_pump" \
+        "xpump up upb dn dnb vdd vcp vcn ibias vdd vss charge_pump" \
         "xcore ref_p ref_n vcp vcn ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7" \
-        "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vdd vss dll_core" \
-        "xcorrector vcp vcn pump_nbias pump_vref vdd vss pump_corrector"
+        "+ tapn0 tapn1 tapn2 tapn3 tapn4 tapn5 tapn6 tapn7 vdd vss dll_core"
     lappend lines {*}[split $extra \n]
     lappend lines ".csparam half=\{vdd/2\}" \
         ".save v(ref) v(tapn7) v(vcp) v(vcn) i(vsense_p) i(vsense_n) v(pump_charge)" \

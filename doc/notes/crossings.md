@@ -46,9 +46,9 @@ It is not a static offset of the detector and pump. phase_spacing at slow_hot, r
 
 The relock deck at slow_cold_passives_low was also run on to 3.2 us (2026-12-22, extracted dll_core) with the control pair and the pump's vref, dummy and cmfb nodes saved. The 400 ns stop pulls the pair to the rails, and after the loop recaptures (0.77 us) the common mode of vcp and vcn is near 0.77 V against the 0.95 V reference. From there it rises slowly (0.82 V at 1.45 us, 0.84 V at 1.7 us, 0.88 V at 2.5 us, 0.90 V at 3.17 us), and the pump's dummy node decays from 1.34 V towards vref over the same time. The difference vcp - vcn falls as the common mode rises (36 mV at 1.45 us, 4 mV at 3.17 us), which holds the line at half a period, and the loop trails that change. The phase error shrinks as that drift slows, from 109 ps at recapture to 43 ps at 1.67 us, 40 ps at 1.87 us and 21 ps at 3.17 us. In that run the worst error from 2.95 us on is 23 ps and the last edge off by more than 40 ps is 1.42 us after the return.
 
-The common-mode loop of charge_pump is closed only while a pump pulse is high, which at lock is the detector's reset pulse (about 230 ps at tt) in each 10 ns period. After the stop its correction therefore comes in short pulses, and at the slow, low-supply crossings the pair needs well over 1 us to return to its reference. The error is taken to be the loop's lag behind that drift, since with the common mode held at its reference the offset is 15.6 ps or less. The row's window (1 to 1.25 us after the return) is too early for these crossings. The figures above were taken before charge_pump had its always-on common-mode corrector (note on the common-mode return of the pump), and the crossings have not been run again with it.
+The common-mode loop of charge_pump is closed only while a pump pulse is high, which at lock is the detector's reset pulse (about 230 ps at tt) in each 10 ns period. After the stop its correction therefore comes in short pulses, and at the slow, low-supply crossings the pair needs well over 1 us to return to its reference. The error is taken to be the loop's lag behind that drift, since with the common mode held at its reference the offset is 15.6 ps or less. The row's window (1 to 1.25 us after the return) is too early for these crossings. charge_pump was not changed. The case is listed here for the block's next revision.
 
-The same lag appears at the sign-off corner slow_cold. `signoff sim signoff/haytap.toml relock --corner slow_cold` (2026-12-22, extracted dll_core, with the 17 kohm preset ladder) gave phase_error_ps = 59 and relock_time_us = 1.22, so relock_phase_error missed there. The corrector brings it to 25 ps (note on the common-mode return of the pump). The same run at fast_hot gave 2 ps (relock in 0.51 us). dll_lock at slow_cold ends with the common mode still 50 mV below its reference and tapn7 40 ps early (note on the loop lock).
+The same lag appears at the sign-off corner slow_cold. `signoff sim signoff/haytap.toml relock --corner slow_cold` (2026-12-22, extracted dll_core, with the 17 kohm preset ladder) gave phase_error_ps = 59 and relock_time_us = 1.22, so relock_phase_error misses there and stands in signoff/pending. The same run at fast_hot gave 2 ps (relock in 0.51 us). dll_lock at slow_cold ends with the common mode still 50 mV below its reference and tapn7 40 ps early (note on the loop lock).
 
 ## Trim search with the sensor current 3 % off
 

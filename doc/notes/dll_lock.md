@@ -33,4 +33,4 @@ The ladder units are now 18 um (17 kohm each), which settles the presets within 
 | slow_cold | 40 | 2.87 | 0.032 | 537 |
 | fast_hot | 8 | 0.28 | 0.229 | 769 |
 
-At slow_cold the error stands at 120 ps while the run is at the default reltol and at 39 to 40 ps over the whole window after it tightens, with the common mode of vcp and vcn at 0.90 V against the pump's 0.95 V reference and still rising by about 1 mV in 0.4 us. The row is met with no margin at that corner. The common-mode loop of charge_pump acts only during the pump pulses, and the same slow return of the common mode is behind the relock miss at slow_cold and at the slow crossings (note on the crossings). With the always-on corrector the common mode returns before the window, and dll_lock at slow_cold reads 16 ps (note on the common-mode return of the pump).
+At slow_cold the error stands at 120 ps while the run is at the default reltol and at 39 to 40 ps over the whole window after it tightens, with the common mode of vcp and vcn at 0.90 V against the pump's 0.95 V reference and still rising by about 1 mV in 0.4 us. The row is met with no margin at that corner. The common-mode loop of charge_pump acts only during the pump pulses, and the same slow return of the common mode is behind the relock miss at slow_cold and at the slow crossings (note on the crossings).

@@ -8,7 +8,7 @@ Every current source of charge_pump is now steered between its output and a dumm
 
 Between pulses the filter now sees no pump current at all, and a difference between the sides acts only while up or dn is high, which at lock is the PFD's reset pulse of about 230 ps.
 
-The common-mode loop is closed only while a pulse is high. cp_loop therefore holds up and dn in each of the three pulse states (up, dn, both) and reports the worst margin. The corrector added later (note on the common-mode return of the pump) closes a second common-mode loop all the time, and cp_loop breaks that loop too, in every pulse state and with no pulse high. The differential hold resistors were lowered from 100 kohm to 1 kohm so that they carry a whole pulse current when one pulse is high alone. The margin at tt is 75.0 degrees in the reset state (both high) and 82.4 degrees with one pulse high (cp_loop, schematic).
+The common-mode loop is closed only while a pulse is high. cp_loop therefore holds up and dn in each of the three pulse states (up, dn, both) and reports the worst margin. The differential hold resistors were lowered from 100 kohm to 1 kohm so that they carry a whole pulse current when one pulse is high alone. The margin at tt is 75.0 degrees in the reset state (both high) and 82.4 degrees with one pulse high (cp_loop, schematic).
 
 ## The control pair at lock
 

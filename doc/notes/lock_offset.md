@@ -96,7 +96,7 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER` on 22
 | relock, slow_cold | phase_error_ps | 59 | 49 | build/runs/relock.slow_cold |
 | relock, tt | phase_error_ps | 20 | 20 | build/runs/relock.tt |
 
-The 30 slow_cold samples took 55 to 104 CPU-seconds each (78 s on average, 2348 s in all, one sample at a time beside one other simulation). Six samples lie between 29 and 34 ps early and three between 30 and 35 ps late, so the aim of 30 ps is not met. At tt the first 17 samples of the same run (`--corner tt --out build/runs/ps.tt30 -j 1`, not finished when this was written) read -41.46 to +16.78 ps, with sample 9 at 41.46 ps early against 41.55 ps before, as the tt transfer did not change. fast_hot has not been run with the follower change. relock at slow_cold still missed 40 ps, as the common mode returned only during pulses (note on the crossings). The corrector added since brings it to 25 ps (note on the common-mode return of the pump).
+The 30 slow_cold samples took 55 to 104 CPU-seconds each (78 s on average, 2348 s in all, one sample at a time beside one other simulation). Six samples lie between 29 and 34 ps early and three between 30 and 35 ps late, so the aim of 30 ps is not met. At tt the first 17 samples of the same run (`--corner tt --out build/runs/ps.tt30 -j 1`, not finished when this was written) read -41.46 to +16.78 ps, with sample 9 at 41.46 ps early against 41.55 ps before, as the tt transfer did not change. fast_hot has not been run with the follower change. relock at slow_cold still misses 40 ps, as the common mode still returns only during pulses (note on the crossings).
 
 ## Resizing that was run and taken back
 

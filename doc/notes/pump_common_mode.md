@@ -1,6 +1,6 @@
 # Common-mode return of the pump
 
-The common mode of vcp and vcn is held at the pump's reference (vref, 5/9 of vdd) by two paths. The pulse loop senses both outputs against vref in the pairs MC3 to MC6, and the diode MC7 sets the gates of the sources MP1 and MP2 through cmfb. Its correction reaches the filter only while up or dn is high, because every source and tail is parked on the dummy node between pulses (note on the pump idle current). The corrector (cell pump_corrector, MR1 to MR19) senses the same common mode and is connected to both filter nodes all the time. It takes nbias and vref from charge_pump, which has them as ports.
+The common mode of vcp and vcn is held at the pump's reference (vref, 5/9 of vdd) by the pulse loop. The pulse loop senses both outputs against vref in the pairs MC3 to MC6, and the diode MC7 sets the gates of the sources MP1 and MP2 through cmfb. Its correction reaches the filter only while up or dn is high, because every source and tail is parked on the dummy node between pulses (note on the pump idle current). A corrector (cell pump_corrector, MR1 to MR19) was built to sense the same common mode and connect to both filter nodes all the time. It took nbias and vref from charge_pump, which had them as ports. The corrector was taken out again, because with the resized pfd dll_lock at tt did not settle (last section), so the pulse loop alone holds the common mode in the design.
 
 ## Slow return after a stopped reference
 
@@ -68,3 +68,9 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out 
 | phase_spacing, slow_cold, 30 samples | worst_error_ps, worst | 186.78 (sample 11) | 186.70 (sample 11) | ps.slow_cold |
 
 The pulse loop's own worst margin is 72.7, 78.6 and 67.8 degrees at tt, slow_cold and fast_hot, and the worst margin of cp_loop is now the corrector's with no pulse high. At fast_hot it is 2.9 degrees above the row's limit, so a faster corrector needs a smaller sink area or a higher diode current first. dll_lock at tt reads 16 ps against 5 ps before, which is the spread of this row between runs with different step histories (note on the loop lock). In phase_spacing at slow_cold (`-j 1`) each sample's lock offset moved by 4.3 ps or less against the run before the corrector, and its worst_error_ps by 1.5 ps or less. The crossings have not been run with the corrector.
+
+## Taken out with the resized pfd
+
+The corrector was merged together with the resized pfd flops and the new charge reading of the lock search (note on the lock offset), which no run had held together. In the clean-clone `.ci/run` of that merge (23 Dec 2026, extracted dll_core, stopped once dll_lock had finished), dll_lock at tt read 78 ps against its 40 ps limit, with 16 ps at slow_cold and 37 ps at fast_hot. At tt tapn7 stood at -7 ps from 2.0 to 2.7 us, and the common mode of vcp and vcn at 0.813 V, 0.19 V below the pump's 1.0 V reference. From 2.76 us the common mode moved by 25 mV within 0.3 us, and the error ran out to -78 ps by 3.48 us, the end of the run. So the two common-mode loops did not settle at tt. The corrector does not hold the common mode at vref there, and some internal node of the corrector or of the pulse loop is still moving at 3 us.
+
+The corrector is taken out of the design, charge_pump returns to its ports without nbias and vref, and relock_phase_error stays in `signoff/pending` with the three attempts above. A corrector that comes back needs dll_lock at every corner run with the pfd it will meet, run to well past 3.5 us, and its own loop's slow nodes traced (the series sinks of 20 um length and the diode MR9 of 10 um).
