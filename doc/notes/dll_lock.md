@@ -34,3 +34,15 @@ The ladder units are now 18 um (17 kohm each), which settles the presets within 
 | fast_hot | 8 | 0.28 | 0.229 | 769 |
 
 At slow_cold the error stands at 120 ps while the run is at the default reltol and at 39 to 40 ps over the whole window after it tightens, with the common mode of vcp and vcn at 0.90 V against the pump's 0.95 V reference and still rising by about 1 mV in 0.4 us. The row is met with no margin at that corner. The common-mode loop of charge_pump acts only during the pump pulses, and the same slow return of the common mode is behind the relock miss at slow_cold and at the slow crossings (note on the crossings).
+
+## With the resized pfd flops
+
+The pfd's flop devices were widened for the lock offset (note on the lock offset). In run F, the clean-clone `.ci/run` of commit 6c67904 (23 Dec 2026, extracted dll_core), dll_lock gave:
+
+| Corner | phase_error_ps | lock_time_us | loop_gain | DLL power (uW) |
+|---|---|---|---|---|
+| tt | 7 | 0.46 | 0.143 | 643 |
+| slow_cold | 18 | 1.60 | 0.057 | 561 |
+| fast_hot | 6 | 0.30 | 0.191 | 799 |
+
+The slow_cold row now has 22 ps of margin. The wider flops shorten the pulses near lock at tt from about 245 to 195 ps. Why the slow_cold figure fell from 40 to 18 ps has not been traced.

@@ -174,6 +174,9 @@ The runs below are `signoff sim signoff/haytap.toml BENCH --corner CORNER --out 
 | dll_lock, slow_cold | phase_error_ps | 40 | 18 | build/runs/dll_lock.slow_cold |
 | dll_lock, slow_cold | dll_power_uw | 555 | 561.4 | build/runs/dll_lock.slow_cold |
 | relock, tt | phase_error_ps | 20 | 20 | build/runs/relock.tt |
+| dll_lock, fast_hot | phase_error_ps | 9 | 6 | build/runs/dll_lock.fast_hot.rev |
+| relock, slow_cold | phase_error_ps | 49 | 47 | build/runs/relock.slow_cold.rev |
+| relock, fast_hot | phase_error_ps | 2 | 4 | build/runs/relock.fast_hot.rev |
 
 The sigmas before at tt and fast_hot are those of the first runs with the 5 uA follower, and the other figures before are those of the runs with the 15 uA follower and the lock search of the note on the lock search. The lock_offset row is met at every corner, with 11 ps of margin at slow_cold, where the worst samples lie early. The 30 tt samples took 3044 CPU-seconds (70 to 149 s a sample, 17.5 windows on average) the 30 fast_hot samples 3153 s (105 s a sample, 20.5 windows) and the 30 slow_cold samples 2118 s (71 s a sample), against 2422 s for the tt samples before. dll_lock at slow_cold moved from 40 to 18 ps. The worst interval rose by 2 ps at tt and by 8 ps at fast_hot and fell by 2.3 ps at slow_cold, where the phase_spacing row keeps 3.5 ps of margin.
 
