@@ -26,29 +26,29 @@ array repeats the column.
 ## Results
 
 dll_core is drawn and extracted, and every bench that holds it simulates the
-extraction. The other blocks are simulated from their schematics. The table comes from run E, `.ci/run` in a clean clone of commit
-f1897e2 with an empty HOME (23 Dec 2026): SIGNOFF OPEN for haytap, SIGNOFF PASS for
-dll_core, 240 project tests passed, 90 minutes on 8 cores.
+extraction. The other blocks are simulated from their schematics. The table comes from run F, `.ci/run` in a clean clone of commit
+6c67904 with an empty HOME (23 Dec 2026): SIGNOFF OPEN for haytap, SIGNOFF PASS for
+dll_core, 244 project tests passed, 78 minutes on 8 cores.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| lock_phase_error (ps) | ≤ 40 | 5 | 40 | 9 | extracted |
-| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 163.9 | 186.78 | 151.5 | extracted |
-| cmfb_phase_margin (deg) | ≥ 60 | 75.0 | 79.4 | 71.3 | schematic |
-| cds_step (LSB) | ≤ 10 | 7.76 | 6.13 | 9.71 | extracted |
-| transfer_typical (LSB) | ≤ 10 | 8.1 | | | extracted |
-| power (mW) | ≤ 1.2 | 0.849 | | | extracted |
-| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 44.0 | 34.0 | 61.4 | schematic |
-| comparator_delay_spread (ps) | ≤ 600 | 63 | 99 | 99 | schematic |
-| az_phase_margin (deg) | ≥ 60 | 101.2 | 98.9 | 103.6 | schematic |
+| lock_phase_error (ps) | ≤ 40 | 7.0 | 18.0 | 6.0 | extracted |
+| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 165.91 | 184.5 | 159.7 | extracted |
+| cmfb_phase_margin (deg) | ≥ 60 | 75.0304 | 79.3523 | 71.2655 | schematic |
+| cds_step (LSB) | ≤ 10 | 8.011 | 5.949 | 8.861 | extracted |
+| transfer_typical (LSB) | ≤ 10 | 7.217 |  |  | extracted |
+| power (mW) | ≤ 1.2 | 0.8551 |  |  | extracted |
+| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 43.9861 | 34.0055 | 61.4287 | schematic |
+| comparator_delay_spread (ps) | ≤ 600 | 63.0 | 99.0 | 99.0 | schematic |
+| az_phase_margin (deg) | ≥ 60 | 101.199 | 98.948 | 103.569 | schematic |
 | inl, model_agreement | ≤ 2 LSB | | | | model not built |
-| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | **41.7** | 35.99 | **41.93** | extracted |
-| relock_phase_error (ps, project row) | ≤ 40 | 20 | **49** | 2 | extracted |
-| line_slowest (ns, project row) | ≤ 15 | 8.96 | 10.51 | 7.79 | extracted |
-| switch_on_resistance (kohm, project row) | ≤ 20 | 3.69 | 8.82 | 2.22 | schematic |
-| ramp_linearity (%, project row) | ≤ 0.2 | 0.094 | 0.148 | 0.081 | schematic |
-| front_stop_codes (project row) | 0 | 0 | 0 | 0 | schematic |
-| line_stop_codes (project row) | 0 | 0 | 0 | 0 | extracted |
+| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | 18.69 | 29.13 | 23.05 | extracted |
+| relock_phase_error (ps, project row) | ≤ 40 | 20.0 | **47.0** | 4.0 | extracted |
+| line_slowest (ns, project row) | ≤ 15 | 8.96371 | 10.5074 | 7.78683 | extracted |
+| switch_on_resistance (kohm, project row) | ≤ 20 | 3.68997 | 8.82192 | 2.21588 | schematic |
+| ramp_linearity (%, project row) | ≤ 0.2 | 0.0937653 | 0.148255 | 0.0806761 | schematic |
+| front_stop_codes (project row) | 0 | 0.0 | 0.0 | 0.0 | schematic |
+| line_stop_codes (project row) | 0 | 0.0 | 0.0 | 0.0 | extracted |
 | core_fastest, core_slowest (ns, dll_core) | ≤ 3.6, 6.8 to 15 | met | met | met | extracted |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons.
@@ -57,25 +57,26 @@ The control pair through lock at tt is plotted in
 
 ## Bench times
 
-CPU-minutes of each bench in run E, from the file times that `scripts/bench_times.tcl`
+CPU-minutes of each bench in run F, from the file times that `scripts/bench_times.tcl`
 prints (the machine was fully loaded, so they overstate the CPU; the whole `make check`
-took 435 CPU-minutes of user time by /usr/bin/time).
+took 373 CPU-minutes of user time by /usr/bin/time).
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| cds | 3 | 181.6 |
-| phase_spacing | 90 | 171.9 |
-| transfer | 1 | 105.3 |
-| front_stop | 3 | 67.6 |
-| line_stop | 3 | 57.3 |
-| relock | 3 | 48.8 |
-| dll_lock | 3 | 44.6 |
-| dll_range | 3 | 8.8 |
+| phase_spacing | 90 | 166.1 |
+| cds | 3 | 131.5 |
+| transfer | 1 | 81.6 |
+| front_stop | 3 | 65.2 |
+| line_stop | 3 | 54.3 |
+| dll_lock | 3 | 49.9 |
+| relock | 3 | 44.7 |
+| dll_range | 3 | 8.3 |
 | core_range (dll_core) | 3 | 4.1 |
-| cp_loop, comparator and ramp benches, switches, logic_reset | 16 | 4.4 |
+| cp_loop | 3 | 2.3 |
+| az_loop, comparator_delay, comparator_noise, logic_reset, ramp, switches | 16 | 1.6 |
 
-The whole CI is well above its budget of 200 CPU-minutes, and a whole-column row
-(about 36 CPU-minutes) above its 15. Both stand open in `signoff/pending` (`ci_budget`);
+The whole CI is above its budget of 200 CPU-minutes, and a whole-column row
+(2248 to 2418 CPU-seconds, 37 to 40 CPU-minutes, in run F) above its 15. Both stand open in `signoff/pending` (`ci_budget`);
 the notes on the cost of the whole-column rows and on the lock search give what was tried.
 
 ## Layout
