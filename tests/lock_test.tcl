@@ -20,10 +20,21 @@ test lock-clock-range "a duty outside 0 to 1 is an error" -body {
     lock::clock_wave 1.2
 } -returnCodes error -result {duty out of range: 1.2}
 
-test lock-deck-loads "the caller's loads and the held pair are in the deck" -setup {
-    array set saved [array get ::env]
+# a sign-off environment for building decks, and its restoration
+proc deck_environment {} {
+    set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
+    return $saved
+}
+
+proc restore_environment {saved} {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+}
+
+test lock-deck-loads "the caller's loads and the held pair are in the deck" -setup {
+    set saved [deck_environment]
 } -body {
     set text [lock::deck "lock title" "xload tap3 vss extra_load"]
     list [string match "lock title\n*" $text] \
@@ -31,8 +42,7 @@ test lock-deck-loads "the caller's loads and the held pair are in the deck" -set
         [regexp -line {^ehold_p vcp mid_p control 0 0.5$} $text] \
         [regexp -line {^xpump up upb dn dnb vdd vcp vcn ibias vdd vss charge_pump$} $text]
 } -cleanup {
-    array unset ::env SIGNOFF_*
-    array set ::env [array get saved SIGNOFF_*]
+    restore_environment $saved
 } -result {1 1 1 1}
 
 test lock-start-corner "a known corner starts near its lock, any other from the middle" -body {
@@ -261,9 +271,7 @@ test lock-charge-garbled "a garbled reading is an error" -body {
 } -returnCodes error -match glob -result {charge reading is not a number*}
 
 test lock-deck-charge "the deck integrates the mean sense current on its capacitor" -setup {
-    array set saved [array get ::env]
-    set ::env(SIGNOFF_HEADER) header.spice
-    set ::env(SIGNOFF_NETLIST) cells.spice
+    set saved [deck_environment]
 } -body {
     set text [lock::deck "lock title" ""]
     list [regexp -line {^fcharge_p 0 pump_charge vsense_p 0.5$} $text] \
@@ -271,8 +279,7 @@ test lock-deck-charge "the deck integrates the mean sense current on its capacit
         [regexp -line {^ccharge pump_charge 0 100e-15$} $text] \
         [regexp -line {^\.save .* v\(pump_charge\)} $text]
 } -cleanup {
-    array unset ::env SIGNOFF_*
-    array set ::env [array get saved SIGNOFF_*]
+    restore_environment $saved
 } -result {1 1 1 1}
 
 test lock-window-failed-measure "a measure with no value is an error" -setup {

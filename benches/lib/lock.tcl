@@ -456,7 +456,7 @@ proc lock::window {channel control} {
     return [list $lateness $charge $reference]
 }
 
-# pump charge between two readings of the integrating capacitor, in volts
+# pump charge in coulombs between two readings of the integrating capacitor, in volts
 proc lock::charge_between {before after} {
     variable charge_capacitance
     number $before "charge reading"
