@@ -1,4 +1,4 @@
-ramp slope at trim codes 0, 32 and 63 and slope change over the swing
+ramp slope at every trim code and slope change over the swing at code 32
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 vdd vdd 0 {vdd}
@@ -81,27 +81,39 @@ meas tran iavg avg i(vddramp) from=2u to=3u
 let power = -iavg*mean(v(vddr))*1e6
 set power = $&power
 
-* code 0
-alterparam b5=0
-reset
-tran 0.5n 5u 0 2n
-meas tran t15 when v(ramp)=0.15 td=250n
-meas tran t85 when v(ramp)=0.85 td=250n
-let slope = 700/((t85 - t15)*1e6)
+* every code, slope over the 0.6 V calibration span; each run stops past 0.85 V, and a
+* linear ramp needs no step below 10 ns (the same slopes to 5 digits as at 2 ns)
+set trim_code = 0
+set trim_slopes = ( )
+while $trim_code < 64
+  let bit_value = $trim_code
+  foreach bit b0 b1 b2 b3 b4 b5
+    let bit_level = bit_value - 2*floor(bit_value/2)
+    alterparam $bit = $&bit_level
+    let bit_value = floor(bit_value/2)
+  end
+  reset
+  let run_stop = 0.25u + 0.85/((0.8 + $trim_code/160)*$s32*1e3)
+  tran 0.5n $&run_stop 0 10n
+  let t15 = -1
+  let t75 = -1
+  meas tran t15 when v(ramp)=0.15 td=250n
+  meas tran t75 when v(ramp)=0.75 td=250n
+  if t15 < 0 or t75 <= t15
+    echo ramp.sp: no span crossing at trim code $trim_code
+    quit 1
+  end
+  let slope = 600/((t75 - t15)*1e6)
+  set trim_slopes = ( $trim_slopes $&slope )
+  destroy $curplot
+  let next_code = $trim_code + 1
+  set trim_code = $&next_code
+end
+compose trim_slope values $trim_slopes
+source $column_lib/trim_steps.ngs
+let slope = trim_slope[0]
 set s0 = $&slope
-
-* code 63
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=1
-alterparam b4=1
-alterparam b5=1
-reset
-tran 0.5n 3.8u 0 2n
-meas tran t15 when v(ramp)=0.15 td=250n
-meas tran t85 when v(ramp)=0.85 td=250n
-let slope = 700/((t85 - t15)*1e6)
+let slope = trim_slope[63]
 set s63 = $&slope
 
 let code = 63*(312.5 - $s0)/($s63 - $s0)
@@ -109,6 +121,8 @@ echo slope_k0_mv_us = $s0
 echo slope_k32_mv_us = $s32
 echo slope_k63_mv_us = $s63
 echo slope_change_pct = $change
+echo trim_step_low_pct = $step_low
+echo trim_step_high_pct = $step_high
 echo code_for_nominal = $&code
 echo ramp_power_uw = $power
 echo ramp_current_k32_ua = $current

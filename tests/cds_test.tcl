@@ -27,19 +27,30 @@ test cds-search-nominal {a nominal ramp searches to 32} -body {
 
 test cds-search-slow {a ramp 10 % slow needs a higher trim} -body {
     lassign [cds::search {span_model 1.1}] trim code
-    list $trim [expr {abs($code - 3072) < 0.5 * 3072 * 0.00625 / 0.88 + 1}]
+    list $trim [expr {$code >= 3072 && $code < 3072 * (1 + 0.00625 / 1.1)}]
 } -result {48 1}
 
 test cds-search-fast {a ramp 10 % fast needs a lower trim} -body {
     lindex [cds::search {span_model 0.9}] 0
 } -result 16
 
-test cds-search-nearer {the nearer neighbour wins either way} -body {
-    # gain chosen so the code at trim 40 lies just above target and 41 well below
-    set low [lindex [cds::search {span_model 1.0530}] 0]
-    set high [lindex [cds::search {span_model 1.0545}] 0]
-    list $low $high
-} -result {40 41}
+test cds-search-plain {the last code at or above the target stands, though the next is nearer} -body {
+    # trim 40 gives 3085.2 and trim 41 gives 3066.9
+    lindex [cds::search {span_model 1.0545}] 0
+} -result 40
+
+test cds-search-runs {six conversions, one a bit} -body {
+    dict size [lindex [cds::search {span_model 1.0545}] 2]
+} -result 6
+
+test cds-search-bottom {a ramp too fast for the range ends at 0, with its own span code} -body {
+    lassign [cds::search {span_model 0.7}] trim code
+    list $trim [format %.1f $code]
+} -result {0 2688.0}
+
+test cds-search-garbled {a span code that is not a number is refused} -body {
+    cds::search {apply {{trim} {return nan}}}
+} -returnCodes error -match glob -result {*not a number*}
 
 test cds-search-edge {a ramp too slow for the range ends at 63} -body {
     lindex [cds::search {span_model 1.6}] 0

@@ -51,6 +51,32 @@ test slope_change_missing_signal "a node that does not exist gives no figure" -b
     run_case slope_windows.sp {SIGNAL missing}
 } -returnCodes error -match glob -result *
 
+# trim steps, in percent of the middle code's slope
+test trim_steps_fall_first "a fall before the largest rise" -body {
+    set figures [run_case trim_steps_list.sp {SLOPES {100 101 102 99 104}}]
+    list [near [dict get $figures step_low] -2.941 0.001] [near [dict get $figures step_high] 4.902 0.001]
+} -result {1 1}
+
+test trim_steps_rise_first "the largest rise before a fall" -body {
+    set figures [run_case trim_steps_list.sp {SLOPES {100 105 106 103}}]
+    list [near [dict get $figures step_low] -2.830 0.001] [near [dict get $figures step_high] 4.717 0.001]
+} -result {1 1}
+
+test trim_steps_even "equal steps of 0.625 % about the middle code" -body {
+    set slopes {}
+    for {set code 0} {$code < 64} {incr code} {lappend slopes [expr {250 + 1.953125 * $code}]}
+    set figures [run_case trim_steps_list.sp [list SLOPES $slopes]]
+    list [near [dict get $figures step_low] 0.625 1e-4] [near [dict get $figures step_high] 0.625 1e-4]
+} -result {1 1}
+
+test trim_steps_missing "no slopes give no figure" -body {
+    run_case trim_steps_list.sp {SLOPES {}}
+} -returnCodes error -match glob -result *
+
+test trim_steps_zero_slope "a code with no slope gives no figure" -body {
+    run_case trim_steps_list.sp {SLOPES {100 0 102}}
+} -returnCodes error -match glob -result *
+
 # noise bandwidth
 test noise_bandwidth_single_pole "a 1 kHz pole has pi/2 kHz" -body {
     set figures [run_case bandwidth_rc.sp {SIGNAL b}]

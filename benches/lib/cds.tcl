@@ -17,9 +17,9 @@ proc cds::pair_code {reset_start reset_stop signal_start signal_stop} {
     return [expr {(($signal_stop - $signal_start) - ($reset_stop - $reset_start)) / $lsb_seconds}]
 }
 
-# trim search: most significant bit first, keep a bit while the code stays above
-# the target, then the nearer of the two neighbours; convert is a command prefix
-# taking a trim code and returning the span code (a missing stop as a large code)
+# trim search: most significant bit first, keep a bit while the span code stays at or
+# above the target; convert is a command prefix taking a trim code and returning the
+# span code (a missing stop as a large code)
 proc cds::search {convert} {
     variable span_target
     variable trim_bits
@@ -28,26 +28,16 @@ proc cds::search {convert} {
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
         set trial [expr {$trim | (1 << $bit)}]
         set code [{*}$convert $trial]
+        if {![string is double -strict $code] || [regexp -nocase {nan|inf} $code]} {error "span code '$code' at trim $trial is not a number"}
         dict set codes $trial $code
-        if {$code > $span_target} {set trim $trial}
+        if {$code >= $span_target} {set trim $trial}
     }
 
-    # neighbours
-    set upper [expr {$trim + 1}]
-    set maximum [expr {(1 << $trim_bits) - 1}]
-    foreach candidate [list $trim $upper] {
-        if {$candidate > $maximum} continue
-        if {![dict exists $codes $candidate]} {
-            dict set codes $candidate [{*}$convert $candidate]
-        }
+    # a ramp too fast for every bit ends at code 0, which no trial converted
+    if {![dict exists $codes $trim]} {
+        dict set codes $trim [{*}$convert $trim]
     }
-    set best $trim
-    if {$upper <= $maximum} {
-        set below [expr {abs([dict get $codes $trim] - $span_target)}]
-        set above [expr {abs([dict get $codes $upper] - $span_target)}]
-        if {$above < $below} {set best $upper}
-    }
-    return [list $best [dict get $codes $best] $codes]
+    return [list $trim [dict get $codes $trim] $codes]
 }
 
 # 13-bit two's complement code from its bits, least significant first
