@@ -285,11 +285,12 @@ a case needed one.
        leaf cells follow with the calibration logic.
      - Read at the next review.
    * - L9
-     - moderate
-     - The ramp trim is not monotonic at tt: span code 3066 at trim 28 and
-       3034 at trim 32.
-     - Open: equal unit sources come with the calibration logic.
-     - Open.
+     - serious
+     - Trim steps fell to -2.51 % at the carries into bits 4 and 5
+       (fast_hot).
+     - Every current is equal W=0.5 L=8 units on one gate line, all at one
+       drain voltage.
+     - ``ramp`` rows ``ramp_trim_monotonic`` and ``ramp_trim_step``.
    * - L10
      - serious
      - The first extraction of the drawn dll_core gave a slowest line of

@@ -18,7 +18,7 @@ On a shared host, one single-threaded ngspice run took about 25 s for cp_loop, 3
 
 ## Results
 
-The delay-line and loop benches and front_stop were run on 2026-12-22 with the targets named in the table, after dll_core was drawn (commit 0f2a0b4). The comparator, switch and ramp figures come from an earlier schematic run of the same targets, made before dll_core was drawn, with the earlier dll_bias and wire-load estimates in the line. Their cells have not changed since, and they were not run again. front_stop drives column_front from bench sources and holds no part of the loop, so its earlier figures at slow_hot and fast_cold also stand.
+The delay-line and loop benches and front_stop were run on 2026-12-22 with the targets named in the table, after dll_core was drawn (commit 0f2a0b4). The ramp and switch figures come from runs of 2026-12-23 on the ramp generator built of equal units. The comparator figures come from an earlier schematic run of the same targets, made before dll_core was drawn, with the earlier dll_bias and wire-load estimates in the line. The comparator has not changed since, and its benches were not run again. front_stop drives column_front from bench sources and holds no part of the loop, so its earlier figures at slow_hot and fast_cold also stand.
 
 | Bench | Figure | Row's limit | slow_hot | fast_cold | fast_hot_low | slow_cold_passives_low | fast_hot_passives_high | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -28,8 +28,9 @@ The delay-line and loop benches and front_stop were run on 2026-12-22 with the t
 | relock | relock_time_us | none | 1.22 | 0.43 | 0.50 | 1.22 | 0.58 | `make crossing-relock`, 2026-12-22, extracted dll_core |
 | cp_loop | phase_margin_deg | at least 60 deg | 81.6 | 71.4 | 75.6 | 77.1 | 74.4 | `make crossing-cp_loop`, 2026-12-22, schematic |
 | front_stop | wrong_codes | 0 | 0 | 0 | 0 | 0 | 0 | slow_hot and fast_cold: earlier run, schematic; others: `make crossing-front_stop`, 2026-12-22, schematic |
-| switches | worst_ron_kohm | at most 20 kohm | 3.38 | 3.97 | 2.13 | 8.82 | 2.22 | earlier run, schematic |
-| ramp | slope_change_pct | at most 0.2 % | 0.140 | 0.106 | 0.115 | 0.175 | 0.064 | earlier run, schematic |
+| switches | worst_ron_kohm | at most 20 kohm | 3.38 | 3.97 | 2.13 | 8.82 | 2.22 | `signoff sim benches/crossings.toml switches`, 2026-12-23, schematic |
+| ramp | slope_change_pct | at most 0.2 % | 0.141 | 0.090 | 0.121 | 0.131 | 0.078 | `signoff sim benches/crossings.toml ramp`, 2026-12-23, schematic |
+| ramp | trim_step_low_pct, trim_step_high_pct | above 0, at most 0.94 % | 0.624, 0.625 | 0.624, 0.624 | 0.624, 0.625 | 0.624, 0.624 | 0.624, 0.624 | `signoff sim benches/crossings.toml ramp`, 2026-12-23, schematic |
 | comparator_noise | input_noise_uv | at most 100 uV | 49.3 | 39.2 | 53.8 | 43.0 | 47.9 | earlier run, schematic |
 | comparator_delay | spread_ps | at most 600 ps | 42 | 58 | 84 | 80 | 50 | earlier run, schematic |
 | az_loop | phase_margin_deg | at least 60 deg | 98.9 | 102.1 | 101.1 | 102.1 | 101.3 | earlier run, schematic |
@@ -52,11 +53,11 @@ The same lag appears at the sign-off corner slow_cold. `signoff sim signoff/hayt
 
 ## Trim search with the sensor current 3 % off
 
-The sensor's bias current may be 3 % off its 10 uA. The ramp is slowest with the current low at slow_cold and fastest with it high at fast_hot, so the trim search of cds was run alone at those two pairings (`make trim_crossings`, the bench trim_search on benches/crossings.toml, 2026-12-22, schematic netlists). Each span conversion converts vcal_lo against vcal_hi, and the search aims at a span code of 3072.
+The sensor's bias current may be 3 % off its 10 uA. The ramp is slowest with the current low at slow_cold and fastest with it high at fast_hot, so the trim search of cds was run alone at those two pairings (the bench trim_search on benches/crossings.toml, 2026-12-23, schematic netlists, with the trim bank of equal units). Each span conversion converts vcal_lo against vcal_hi, and the search keeps a bit while the span code stays at or above 3072.
 
-| Corner | ibias | Trim | Span code | Span code at the neighbouring trims |
+| Corner | ibias | Trim | Span code | Span code at the next trim up |
 |---|---|---|---|---|
-| slow_cold_ibias_low | 9.7 uA | 58 | 3072.5 | 3109.7 at 56, 3054.2 at 59 |
-| fast_hot_ibias_high | 10.3 uA | 5 | 3064.4 | 3097.2 at 4, 3032.1 at 6 |
+| slow_cold_ibias_low | 9.7 uA | 58 | 3084.6 | 3068.1 at 59 |
+| fast_hot_ibias_high | 10.3 uA | 4 | 3095.2 | 3072.0 at 5 (3071.97, just under the target) |
 
-Both searches end inside the 6-bit range, with 5 codes to spare at each end, and within one trim step (about 18 to 33 LSB) of the target.
+Both searches end inside the 6-bit range, with 4 codes to spare at the bottom and 5 at the top, and within one trim step (about 17 to 23 LSB of span code) above the target.
