@@ -1,9 +1,40 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib lock.tcl]
+source [file join $here lib mismatch.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "$name is not set"
+        exit 1
+    }
+}
+
+# "second" draws a second fixed set of samples with every seed moved by 1000, and
+# "nominal" runs the corner with no mismatch
+set mode [lindex $argv 0]
+switch -- $mode {
+    "" {}
+    second {
+        set handle [open $env(SIGNOFF_HEADER)]
+        set text [read $handle]
+        close $handle
+        set header [file join $env(SIGNOFF_DIR) header_second.spice]
+        set handle [open $header w]
+        puts -nonewline $handle [mismatch::reseeded $text 1000]
+        close $handle
+        set env(SIGNOFF_HEADER) $header
+    }
+    nominal {
+        set handle [open $env(SIGNOFF_HEADER)]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line -nocase {^\.param\s+MC_MM_SWITCH=0\s*$} $text]} {
+            puts stderr "the header draws mismatch in a nominal run"
+            exit 1
+        }
+    }
+    default {
+        puts stderr "unknown mode '$mode'"
         exit 1
     }
 }

@@ -97,3 +97,25 @@ test mismatch-root-sum "root sum of squares of signed changes" -body {
 test mismatch-root-sum-garbled "a change that is not a number is an error" -body {
     mismatch::root_sum {1.0 {}}
 } -returnCodes error -result {change is not a number: ''}
+
+# second set of draws
+test mismatch-reseeded "the seed moves by the offset and the rest stays" -body {
+    set text ".param MC_MM_SWITCH=1\n.option seed=7 \n.temp -20"
+    mismatch::reseeded $text 1000
+} -result ".param MC_MM_SWITCH=1\n.option seed=1007\n.temp -20"
+
+test mismatch-reseeded-no-seed "a header without a seed is an error" -body {
+    mismatch::reseeded ".param MC_MM_SWITCH=1\n.temp 27" 1000
+} -returnCodes error -match glob -result {*0 seed lines*}
+
+test mismatch-reseeded-two-seeds "a header with two seeds is an error" -body {
+    mismatch::reseeded ".param MC_MM_SWITCH=1\n.option seed=3\n.option seed=4" 1000
+} -returnCodes error -match glob -result {*2 seed lines*}
+
+test mismatch-reseeded-no-mismatch "a header with the mismatch switch off is an error" -body {
+    mismatch::reseeded ".param MC_MM_SWITCH=0\n.option seed=3" 1000
+} -returnCodes error -match glob -result {*no mismatch*}
+
+test mismatch-reseeded-garbled-offset "an offset that is not a positive integer is an error" -body {
+    mismatch::reseeded ".param MC_MM_SWITCH=1\n.option seed=3" abc
+} -returnCodes error -match glob -result {*not a positive integer*}

@@ -104,3 +104,15 @@ proc mismatch::root_sum {changes} {
     }
     return [expr {sqrt($sum)}]
 }
+
+# A sign-off header whose seed is moved by offset, so that the same samples draw a second
+# fixed set; the header must hold exactly one seed and its mismatch switch on
+proc mismatch::reseeded {text offset} {
+    if {![string is integer -strict $offset] || $offset <= 0} {error "seed offset '$offset' is not a positive integer"}
+    set seeds [regexp -all -inline -line -nocase {^\.option\s+seed=(\d+)\s*$} $text]
+    if {[llength $seeds] != 2} {error "the header holds [expr {[llength $seeds] / 2}] seed lines, not one"}
+    if {![regexp -line -nocase {^\.param\s+MC_MM_SWITCH=1\s*$} $text]} {error "the header draws no mismatch"}
+    set seed [lindex $seeds 1]
+    regsub -line -nocase {^\.option\s+seed=\d+\s*$} $text ".option seed=[expr {$seed + $offset}]" text
+    return $text
+}
