@@ -67,7 +67,7 @@ lock_contributions: all
 
 # block benches at the crossings of the specification's ranges, outside CI
 # (doc/notes/crossings.md); make -j runs the benches side by side
-CROSSING_BENCHES := dll_range cp_loop relock comparator_noise comparator_delay az_loop switches ramp front_stop
+CROSSING_BENCHES := dll_range phase_nominal cp_loop relock comparator_noise comparator_delay az_loop switches ramp front_stop
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_passives_low fast_hot_passives_high
 
 crossings: $(CROSSING_BENCHES:%=crossing-%)

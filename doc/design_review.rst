@@ -366,3 +366,10 @@ a case needed one.
        with quiet windows on both sides of the zero and reads the intervals
        once the line is within 2 ps of settled (note on the lock search).
      - ``tests/lock_test.tcl``; ``phase_spacing`` at every corner.
+   * - L16
+     - serious
+     - At slow_cold ref_p and ref_n reached the line 136 ps apart, and a
+       second draw set read 207 ps.
+     - Identical drivers joined by a strong cross pair; ref from their
+       replica.
+     - ``phase_spacing_second_set``; ``phase_nominal`` at every corner.

@@ -18,7 +18,7 @@ On a shared host, one single-threaded ngspice run took about 25 s for cp_loop, 3
 
 ## Results
 
-The delay-line and loop benches and front_stop were run on 2026-12-22 with the targets named in the table, after dll_core was drawn (commit 0f2a0b4). The ramp and switch figures come from runs of 2026-12-23 on the ramp generator built of equal units. The comparator figures come from an earlier schematic run of the same targets, made before dll_core was drawn, with the earlier dll_bias and wire-load estimates in the line. The comparator has not changed since, and its benches were not run again. front_stop drives column_front from bench sources and holds no part of the loop, so its earlier figures at slow_hot and fast_cold also stand.
+The delay-line and loop benches and front_stop were run on 2026-12-22 with the targets named in the table, after dll_core was drawn (commit 0f2a0b4). ref_buf was rebuilt after those runs (note on the launch of the delay line at slow_cold). dll_range and relock, which hold it, were not run again at the crossings; phase_nominal was run on the rebuilt ref_buf. The ramp and switch figures come from runs of 2026-12-23 on the ramp generator built of equal units. The comparator figures come from an earlier schematic run of the same targets, made before dll_core was drawn, with the earlier dll_bias and wire-load estimates in the line. The comparator has not changed since, and its benches were not run again. front_stop drives column_front from bench sources and holds no part of the loop, so its earlier figures at slow_hot and fast_cold also stand.
 
 | Bench | Figure | Row's limit | slow_hot | fast_cold | fast_hot_low | slow_cold_passives_low | fast_hot_passives_high | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -26,6 +26,7 @@ The delay-line and loop benches and front_stop were run on 2026-12-22 with the t
 | dll_range | fastest_ns | below 5 ns (half a period) | 3.17 | 2.54 | 2.61 | 3.32 | 2.45 | `make crossing-dll_range`, 2026-12-22, extracted dll_core |
 | relock | phase_error_ps | at most 40 ps | **63** | 6 | 27 | **51** | 1 | `make crossing-relock`, 2026-12-22, extracted dll_core |
 | relock | relock_time_us | none | 1.22 | 0.43 | 0.50 | 1.22 | 0.58 | `make crossing-relock`, 2026-12-22, extracted dll_core |
+| phase_nominal | worst_error_ps | none (phase_spacing at most 188 ps with mismatch) | 62.9 | 68.8 | 87.1 | 63.5 | 63.0 | `signoff sim benches/crossings.toml phase_nominal`, 2026-12-23, extracted dll_core (129.8, 69.6, 132.9, 143.8 and 94.9 before ref_buf was rebuilt) |
 | cp_loop | phase_margin_deg | at least 60 deg | 81.6 | 71.4 | 75.6 | 77.1 | 74.4 | `make crossing-cp_loop`, 2026-12-22, schematic |
 | front_stop | wrong_codes | 0 | 0 | 0 | 0 | 0 | 0 | slow_hot and fast_cold: earlier run, schematic; others: `make crossing-front_stop`, 2026-12-22, schematic |
 | switches | worst_ron_kohm | at most 20 kohm | 3.38 | 3.97 | 2.13 | 8.82 | 2.22 | `signoff sim benches/crossings.toml switches`, 2026-12-23, schematic |

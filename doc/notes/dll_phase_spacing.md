@@ -49,7 +49,7 @@ The root sum of the rows predicts about 34 ps of wrap sigma for the line and abo
 
 The wider inputs load the previous stage more, and the line rings at its start: with no mismatch the intervals at tt are 646, 650, 579, 642, 610, 633, 619 and 630 ps for the first eight, and the wrap interval is 666 ps. Line drivers of 1.0/0.5, 1.2/0.6 and 1.8/0.9 in ref_buf gave a worst systematic error of 72, 49 and 56 ps, and a stronger ref_n inverter (M4 at 0.7/1.4 and 1.0/2.0) left the wrap interval at 666 ps. 1.4/0.7 gave 46 ps and was kept. This systematic part sits in the budget's share for duty cycle and end loading (50 ps).
 
-With the duty ends applied as the loop sees them, the wrap interval at tt with no mismatch came out at 667 and 741 ps for 49.8 % and 50.2 % (phase_spacing --samples 0, schematic), centred about 80 ps long. It is set by how much later the falling reference launches the line than the rising one. The launch by the falling reference is ref_n's rise (M5p) and ref_p's fall (M3n), so those two were widened against their partners: the open-loop table deck gave wrap intervals of 666, 606 and 573 ps with M5p and M3n at 1.4 and 0.7, 2.0 and 0.9, and 2.6 and 1.1 um. Because each pair is a pfet against a pfet and an nfet against an nfet, the balance holds across process corners. With 2.3 and 1.0 um, phase_spacing --samples 0 at tt reads:
+With the duty ends applied as the loop sees them, the wrap interval at tt with no mismatch came out at 667 and 741 ps for 49.8 % and 50.2 % (phase_spacing --samples 0, schematic), centred about 80 ps long. It is set by how much later the falling reference launches the line than the rising one. The launch by the falling reference is ref_n's rise (M5p) and ref_p's fall (M3n), so those two were widened against their partners: the open-loop table deck gave wrap intervals of 666, 606 and 573 ps with M5p and M3n at 1.4 and 0.7, 2.0 and 0.9, and 2.6 and 1.1 um. That balance was set at tt and did not hold at slow_cold, and ref_buf was rebuilt with identical drivers (note on the launch of the delay line at slow_cold). With 2.3 and 1.0 um, phase_spacing --samples 0 at tt reads:
 
 | Duty | Intervals from ref to tapn7 (ps) | Worst error (ps) | Lock offset (ps) |
 |---|---|---|---|
