@@ -373,3 +373,9 @@ a case needed one.
      - Identical drivers joined by a strong cross pair; ref from their
        replica.
      - ``phase_spacing_second_set``; ``phase_nominal`` at every corner.
+   * - L17
+     - moderate
+     - rst_n released soon after the supply missed the 3 us lock at
+       slow_cold.
+     - The README holds rst_n low until 0.25 us after vdd reaches 1.71 V.
+     - ``dll_lock`` (start from 0.5 us).
