@@ -379,3 +379,9 @@ a case needed one.
        slow_cold.
      - The README holds rst_n low until 0.25 us after vdd reaches 1.71 V.
      - ``dll_lock`` (start from 0.5 us).
+   * - L18
+     - moderate
+     - An hd inv_2 driving ref_clk missed phase_spacing at slow_cold in a
+       trial deck, with the duty at the pin inside its tolerance.
+     - The README names the drive the rows hold with.
+     - ``phase_spacing`` (100 ps edges through 50 Ω).

@@ -113,7 +113,7 @@ signed off. `SIGNOFF OPEN` means every failure is on the list in
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V (1.71 to 1.89 V) |
-| ref_clk | in | 100 MHz reference, 50 ± 0.2 % duty (the line passes a duty error on twice to the interval at the wrap) |
+| ref_clk | in | 100 MHz reference, 50 ± 0.2 % duty at the pin (the line passes a duty error on twice to the interval at the wrap). ref_clk drives a pass gate as well as an inverter in ref_buf, so the phase rows depend on its driver. They are measured with 100 ps edges through 50 Ω, and an hd inv_2 driver was seen to miss phase_spacing at slow_cold with the duty at the pin inside its tolerance. |
 | rst_n | in | power-on reset, active low; hold it low until at least 0.25 µs after vdd reaches 1.71 V. The lock rows are measured with that release, and an earlier release was seen to miss the 3 µs lock at slow_cold. |
 | ibias | in | 10 µA ± 3 % drawn from vdd through the IP's diode by the sensor's bias generator |
 | col | in | column line, 0.4 to 1.2 V |
