@@ -98,8 +98,9 @@ First review
        slow_cold.
      - ibias is specified at 10 uA ± 3 %; the trim budget is MIM 11.5 %,
        ibias 3 %, mirror 3 %, margin 2.5 %.
-     - Open: the crossing runs of the search with ibias at ± 3 % are not
-       made yet.
+     - ``make trim_crossings`` (note on the crossings, 23 Dec 2026,
+       schematic): trim 58 at slow_cold with ibias 3 % low and trim 4 at
+       fast_hot with it 3 % high, both inside the 6-bit range.
    * - R11
      - serious
      - A transmission gate in series with col has an on-resistance near 1 Mohm
@@ -279,11 +280,14 @@ a case needed one.
    * - L8
      - serious (readability)
      - The leaf schematics were grids of devices joined only by labels.
-     - delay_cell, dll_bias and dll_core are drawn with wires, supplies at
-       the top and bottom, the delay cell and the tap load as symbols placed
-       in a row, and the reason for each size beside each device. The other
-       leaf cells follow with the calibration logic.
-     - Read at the next review.
+     - Every leaf cell is drawn with wires, supplies at the top and bottom,
+       the delay cell and the tap load as symbols placed in a row, and the
+       reason for each size beside each device. The pfd flops stay flat,
+       because a subcircuit would rename their devices and redraw the
+       mismatch samples.
+     - ``make netlists``. The drawings of cal_switch, charge_pump,
+       comparator and pfd give netlists byte-identical to the grids they
+       replaced.
    * - L9
      - serious
      - Trim steps fell to -2.51 % at the carries into bits 4 and 5
@@ -385,3 +389,54 @@ a case needed one.
        trial deck, with the duty at the pin inside its tolerance.
      - The README names the drive the rows hold with.
      - ``phase_spacing`` (100 ps edges through 50 Ω).
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - cds and transfer read the ideal code from col where arm falls, the
+       edge on which haytap_ctrl raises ramp_rst, so the ramp reset's kick
+       through the comparator lowers the signal level read by 4.4 LSB at tt
+       and 7.3 LSB at slow_cold.
+     - Open, with the calibration logic: read col at each crossing and
+       raise ramp_rst one cycle after arm falls.
+     - Listed in ``signoff/pending`` (``ideal_code_at_crossing``).
+   * - D2
+     - serious
+     - The trim step was 1.03 % between codes 7 and 8 at fast_hot.
+     - Equal unit sources on one gate line (L9).
+     - ``ramp`` rows ``ramp_trim_monotonic`` and ``ramp_trim_step``.
+   * - D3
+     - serious
+     - The pump's common mode is held only during pulses, so after a
+       stopped reference the loop trails it.
+     - Open (L12). Three attempts are recorded in the note on the
+       common-mode return of the pump.
+     - ``relock`` (row ``relock_phase_error``, listed in
+       ``signoff/pending``).
+   * - D4
+     - moderate
+     - phase_spacing at slow_cold passed by the draw (184.5 ps, and 192.2 ps
+       with the devices in another order).
+     - ref_buf rebuilt (L16). The wrap interval's sigma itself was not cut.
+     - ``phase_spacing`` and ``phase_spacing_second_set``: 126.8 and
+       130.7 ps at slow_cold in run G (clean clone of 915530e, 24 Dec 2026,
+       extracted dll_core).
+   * - D5
+     - moderate
+     - The rows start from the control pair of the open-loop search at the
+       pump's reference common mode, which the closed loop does not hold at
+       slow_cold.
+     - Open: start the rows from the closed loop's common mode and print it
+       at each row's start and end.
+     - Listed in ``signoff/pending`` (``row_common_mode``).

@@ -26,29 +26,34 @@ array repeats the column.
 ## Results
 
 dll_core is drawn and extracted, and every bench that holds it simulates the
-extraction. The other blocks are simulated from their schematics. The table comes from run F, `.ci/run` in a clean clone of commit
-6c67904 with an empty HOME (23 Dec 2026): SIGNOFF OPEN for haytap, SIGNOFF PASS for
-dll_core, 244 project tests passed, 78 minutes on 8 cores.
+extraction. The other blocks are simulated from their schematics. The table comes from
+run G, `.ci/run` in a clean clone of commit 915530e with an empty HOME (24 Dec 2026):
+SIGNOFF OPEN for haytap, SIGNOFF PASS for dll_core, 257 project tests passed, 32
+minutes on 8 cores. The drawn schematics of cal_switch, charge_pump, comparator and pfd
+that followed give the same netlists.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| lock_phase_error (ps) | ≤ 40 | 7.0 | 18.0 | 6.0 | extracted |
-| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 165.91 | 184.5 | 159.7 | extracted |
-| cmfb_phase_margin (deg) | ≥ 60 | 75.0304 | 79.3523 | 71.2655 | schematic |
-| cds_step (LSB) | ≤ 10 | 8.011 | 5.949 | 8.861 | extracted |
-| transfer_typical (LSB) | ≤ 10 | 7.217 |  |  | extracted |
-| power (mW) | ≤ 1.2 | 0.8551 |  |  | extracted |
-| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 43.9861 | 34.0055 | 61.4287 | schematic |
-| comparator_delay_spread (ps) | ≤ 600 | 63.0 | 99.0 | 99.0 | schematic |
-| az_phase_margin (deg) | ≥ 60 | 101.199 | 98.948 | 103.569 | schematic |
+| lock_phase_error (ps) | ≤ 40 | 37 | 21 | 5 | extracted |
+| phase_spacing (ps, worst of 30 samples) | ≤ 188 | 135.6 | 126.8 | 144.1 | extracted |
+| cmfb_phase_margin (deg) | ≥ 60 | 75.03 | 79.35 | 71.27 | schematic |
+| cds_step (LSB) | ≤ 10 | 5.868 | 5.308 | 0.19 | extracted |
+| transfer_typical (LSB) | ≤ 10 | 5.484 |  |  | extracted |
+| power (mW) | ≤ 1.2 | 0.8905 |  |  | extracted |
+| comparator_noise (uV rms at col, referred at o2) | ≤ 100 | 43.99 | 34.01 | 61.43 | schematic |
+| comparator_delay_spread (ps) | ≤ 600 | 63 | 99 | 99 | schematic |
+| az_phase_margin (deg) | ≥ 60 | 101.2 | 98.95 | 103.57 | schematic |
 | inl, model_agreement | ≤ 2 LSB | | | | model not built |
-| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | 18.69 | 29.13 | 23.05 | extracted |
-| relock_phase_error (ps, project row) | ≤ 40 | 20.0 | **47.0** | 4.0 | extracted |
-| line_slowest (ns, project row) | ≤ 15 | 8.96371 | 10.5074 | 7.78683 | extracted |
-| switch_on_resistance (kohm, project row) | ≤ 20 | 3.68997 | 8.82192 | 2.21588 | schematic |
-| ramp_linearity (%, project row) | ≤ 0.2 | 0.0937653 | 0.148255 | 0.0806761 | schematic |
-| front_stop_codes (project row) | 0 | 0.0 | 0.0 | 0.0 | schematic |
-| line_stop_codes (project row) | 0 | 0.0 | 0.0 | 0.0 | extracted |
+| lock_offset (ps, project row, worst of 30 samples) | ≤ 40 | 23.51 | 26.93 | 19.74 | extracted |
+| phase_spacing_second_set (ps, project row, 30 other samples) | ≤ 188 | | 130.7 | | extracted |
+| relock_phase_error (ps, project row) | ≤ 40 | 19 | **46** | 1 | extracted |
+| line_slowest (ns, project row) | ≤ 15 | 8.97 | 10.50 | 7.79 | extracted |
+| switch_on_resistance (kohm, project row) | ≤ 20 | 3.69 | 8.82 | 2.22 | schematic |
+| ramp_linearity (%, project row) | ≤ 0.2 | 0.095 | 0.122 | 0.096 | schematic |
+| ramp_trim_monotonic (%, project row, smallest step) | ≥ 0.01 | 0.6237 | 0.6235 | 0.6238 | schematic |
+| ramp_trim_step (%, project row, largest step) | ≤ 0.94 | 0.6243 | 0.6243 | 0.6243 | schematic |
+| front_stop_codes (project row) | 0 | 0 | 0 | 0 | schematic |
+| line_stop_codes (project row) | 0 | 0 | 0 | 0 | extracted |
 | core_fastest, core_slowest (ns, dll_core) | ≤ 3.6, 6.8 to 15 | met | met | met | extracted |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons.

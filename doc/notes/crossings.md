@@ -26,7 +26,7 @@ The delay-line and loop benches and front_stop were run on 2026-12-22 with the t
 | dll_range | fastest_ns | below 5 ns (half a period) | 3.17 | 2.54 | 2.61 | 3.32 | 2.45 | `make crossing-dll_range`, 2026-12-22, extracted dll_core |
 | relock | phase_error_ps | at most 40 ps | **63** | 6 | 27 | **51** | 1 | `make crossing-relock`, 2026-12-22, extracted dll_core |
 | relock | relock_time_us | none | 1.22 | 0.43 | 0.50 | 1.22 | 0.58 | `make crossing-relock`, 2026-12-22, extracted dll_core |
-| phase_nominal | worst_error_ps | none (phase_spacing at most 188 ps with mismatch) | 62.9 | 68.8 | 87.1 | 63.5 | 63.0 | `signoff sim benches/crossings.toml phase_nominal`, 2026-12-23, extracted dll_core (129.8, 69.6, 132.9, 143.8 and 94.9 before ref_buf was rebuilt) |
+| phase_nominal | worst_error_ps | none (phase_spacing at most 188 ps with mismatch) | 78.4 | 62.8 | 95.4 | 56.6 | 81.6 | `signoff sim benches/crossings.toml phase_nominal` in a clean clone of 915530e, 2026-12-24, extracted dll_core (129.8, 69.6, 132.9, 143.8 and 94.9 before ref_buf was rebuilt) |
 | cp_loop | phase_margin_deg | at least 60 deg | 81.6 | 71.4 | 75.6 | 77.1 | 74.4 | `make crossing-cp_loop`, 2026-12-22, schematic |
 | front_stop | wrong_codes | 0 | 0 | 0 | 0 | 0 | 0 | slow_hot and fast_cold: earlier run, schematic; others: `make crossing-front_stop`, 2026-12-22, schematic |
 | switches | worst_ron_kohm | at most 20 kohm | 3.38 | 3.97 | 2.13 | 8.82 | 2.22 | `signoff sim benches/crossings.toml switches`, 2026-12-23, schematic |

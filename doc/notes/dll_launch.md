@@ -39,27 +39,29 @@ The last line's variant with a 2.7 um input pfet, 1.8/1.2 um drivers and 3/2 um 
 
 ## Results
 
-`signoff sim signoff/haytap.toml` on the rebuilt ref_buf (23 Dec 2026, extracted dll_core). The figures before the rebuild come from the clean-clone sign-off run F for the loop rows, from `signoff sim` of the same day for phase_nominal and the second set, and from the cds runs in the note on the ramp trim steps:
+The rows come from run G, `.ci/run` in a clean clone of 915530e (24 Dec 2026, extracted dll_core), and phase_nominal from `signoff sim signoff/haytap.toml phase_nominal` in that clone on the same day. The figures before the rebuild come from the clean-clone sign-off run F for the loop rows, from `signoff sim` of 23 Dec 2026 for phase_nominal and the second set, and from the cds runs in the note on the ramp trim steps:
 
 | Row | tt | slow_cold | fast_hot | Before |
 |---|---|---|---|---|
-| phase_nominal, worst error (ps) | 56.1 | 51.1 | 60.5 | 102.8, 143.0, 103.1 |
-| phase_spacing, worst of 30 samples (ps) | 136.8 | 121.8 | 129.6 | 165.91, 184.5, 159.7 |
-| phase_spacing_second_set, worst of 30 samples (ps) | | 132.1 | | 207.25 |
-| lock_offset, worst of 30 samples (ps) | 28.82 | 29.87 | 23.78 | 18.69, 29.13, 23.05 |
-| lock_phase_error (ps) | 12 | 20 | 2 | 7, 18, 6 |
-| relock_phase_error (ps) | 19 | 48 | 1 | 20, 47, 4 |
-| line_slowest (ns) | 8.97 | 10.50 | 7.80 | 8.96, 10.51, 7.79 |
+| phase_nominal, worst error (ps) | 61.8 | 45.6 | 59.0 | 102.8, 143.0, 103.1 |
+| phase_spacing, worst of 30 samples (ps) | 135.6 | 126.8 | 144.1 | 165.91, 184.5, 159.7 |
+| phase_spacing_second_set, worst of 30 samples (ps) | | 130.7 | | 207.25 |
+| lock_offset, worst of 30 samples (ps) | 23.51 | 26.93 | 19.74 | 18.69, 29.13, 23.05 |
+| lock_phase_error (ps) | 37 | 21 | 5 | 7, 18, 6 |
+| relock_phase_error (ps) | 19 | 46 | 1 | 20, 47, 4 |
+| line_slowest (ns) | 8.97 | 10.50 | 7.79 | 8.96, 10.51, 7.79 |
 | line_stop_codes | 0 | 0 | 0 | 0, 0, 0 |
-| cds_step (LSB) | 6.118 | 5.128 | 0.190 | 5.837, 4.857, 0.446 |
-| transfer_typical (LSB), power (mW) | 5.478, 0.8918 | | | 5.407, 0.8537 |
+| cds_step (LSB) | 5.868 | 5.308 | 0.19 | 5.837, 4.857, 0.446 |
+| transfer_typical (LSB), power (mW) | 5.484, 0.8905 | | | 5.407, 0.8537 |
+
+An earlier `signoff sim` of the rebuilt cell on 23 Dec 2026, before its schematic was drawn with wires, read the intervals within 6 ps of those below but lock_phase_error 12 ps at tt. Run G and a repeat of dll_lock at tt in its clone read 37 ps, with tapn7 35 to 37 ps ahead of ref from 3.0 to 3.5 us, while phase_nominal puts the point of no net pump charge at tt 6.4 ps early. Why the closed loop settles that far from it was not traced.
 
 With no mismatch the intervals from ref to tapn7 now read, at ref_clk duty 49.8 and 50.2 %:
 
 | Corner | Intervals (ps) |
 |---|---|
-| tt | 630 671 607 652 608 624 598 605 569 615 595 637 626 649 649 656; 628 665 604 647 604 620 595 601 639 610 594 632 623 645 644 651 |
-| slow_cold | 652 633 624 633 613 616 602 604 604 595 620 623 635 639 649 642; 649 627 621 627 610 611 598 598 676 590 618 617 632 633 645 636 |
-| fast_hot | 634 685 605 649 610 619 598 599 569 622 585 634 627 649 652 663; 629 677 599 642 603 613 592 592 658 615 581 627 620 642 645 656 |
+| tt | 627 669 610 652 609 624 600 606 563 613 598 637 628 650 650 657; 624 663 606 647 605 620 596 601 635 608 596 631 624 645 645 652 |
+| slow_cold | 649 631 627 632 615 615 603 604 600 593 623 622 638 638 651 642; 647 625 624 627 612 611 599 598 671 588 621 616 634 633 647 636 |
+| fast_hot | 629 684 607 649 611 620 599 599 566 621 587 634 628 649 653 664; 626 678 602 644 607 615 594 594 639 616 584 630 623 644 648 659 |
 
-The rebuilt ref_buf draws about 38 uW more at tt, mostly in the strong cross pair and its replica. At the crossings, phase_nominal reads 62.9 to 87.1 ps, the worst at fast_hot_low (note on the crossings). The largest remaining systematic errors are the second interval at tt and fast_hot (up to 685 ps) and the wrap interval at the duty limits (569 to 676 ps), which moves by about twice the 40 ps step in high time between the two limits. relock_phase_error at slow_cold stays above its limit, 48 ps against 47 ps before, for the reason in the note on the common-mode return of the pump.
+The rebuilt ref_buf draws about 37 uW more at tt, mostly in the strong cross pair and its replica. At the crossings, phase_nominal reads 56.6 to 95.4 ps, the worst at fast_hot_low (note on the crossings). The largest remaining systematic errors are the second interval at tt and fast_hot (up to 684 ps) and the wrap interval at the duty limits (563 to 671 ps), which moves by about twice the 40 ps step in high time between the two limits. relock_phase_error at slow_cold stays above its limit, 46 ps against 47 ps before, for the reason in the note on the common-mode return of the pump.

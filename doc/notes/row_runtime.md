@@ -82,6 +82,8 @@ The benches on these loads (`signoff sim signoff/haytap.toml cds --corner CORNER
 
 transfer gives 0.8475 mW. A row still takes about 30 CPU-minutes on a loaded host, twice the 15 it may take.
 
+In run G (`.ci/run` in a clean clone of 915530e, 24 Dec 2026, extracted dll_core), with no other work on the 8-core host, the analysis times that ngspice reports for the five rows (cds at three corners, the two rows of transfer) were 852 to 882 CPU-seconds, within 1 % of their logs' file times.
+
 ## Results
 
 All runs are from 22 Dec 2026 on the extracted dll_core. The tt row before these changes was `signoff sim signoff/haytap.toml cds --corner tt --out build/runs/cds.tt`, with the lock from power-up and the held lock, and with charge_pump before the preset ladder change. The slow_cold and fast_hot rows are `signoff sim signoff/haytap.toml cds --corner CORNER --out build/runs/cds.CORNER` on the benches described here.
