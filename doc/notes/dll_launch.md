@@ -54,7 +54,7 @@ The rows come from run G, `.ci/run` in a clean clone of 915530e (24 Dec 2026, ex
 | cds_step (LSB) | 5.868 | 5.308 | 0.19 | 5.837, 4.857, 0.446 |
 | transfer_typical (LSB), power (mW) | 5.484, 0.8905 | | | 5.407, 0.8537 |
 
-An earlier `signoff sim` of the rebuilt cell on 23 Dec 2026, before its schematic was drawn with wires, read the intervals within 6 ps of those below but lock_phase_error 12 ps at tt. Run G and a repeat of dll_lock at tt in its clone read 37 ps, with tapn7 35 to 37 ps ahead of ref from 3.0 to 3.5 us, while phase_nominal puts the point of no net pump charge at tt 6.4 ps early. Why the closed loop settles that far from it was not traced.
+An earlier `signoff sim` of the rebuilt cell on 23 Dec 2026 read the intervals within 6 ps of those below but lock_phase_error 12 ps at tt, and the difference was not traced. Run G and a repeat of dll_lock at tt in its clone read 37 ps, with tapn7 35 to 37 ps ahead of ref from 3.0 to 3.5 us, while phase_nominal puts the point of no net pump charge at tt 6.4 ps early (the worse of the two duty limits). Why the closed loop settles that far from it was not traced either.
 
 With no mismatch the intervals from ref to tapn7 now read, at ref_clk duty 49.8 and 50.2 %:
 
