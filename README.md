@@ -29,8 +29,8 @@ dll_core is drawn and extracted, and every bench that holds it simulates the
 extraction. The other blocks are simulated from their schematics. The table comes from
 run G, `.ci/run` in a clean clone of commit 915530e with an empty HOME (24 Dec 2026):
 SIGNOFF OPEN for haytap, SIGNOFF PASS for dll_core, 257 project tests passed, 32
-minutes on 8 cores. The drawn schematics of cal_switch, charge_pump, comparator and pfd
-that followed give the same netlists.
+minutes on 8 cores. Run H, of d6e783f with cal_switch, charge_pump, comparator and pfd
+drawn with wires (the same netlists), gave the same figures.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -62,27 +62,37 @@ The control pair through lock at tt is plotted in
 
 ## Bench times
 
-CPU-minutes of each bench in run F, from the file times that `scripts/bench_times.tcl`
-prints (the machine was fully loaded, so they overstate the CPU; the whole `make check`
-took 373 CPU-minutes of user time by /usr/bin/time).
+CPU-minutes of each bench in run H, `.ci/run` in a clean clone of d6e783f laid out as
+CI lays it (24 Dec 2026), from the file times that `scripts/bench_times.tcl` prints.
+Nothing else ran on the 8-core host, and its 1-minute load average, read each minute,
+stood between 7.8 and 9.2 in 21 of its 27 readings (the others fall at the start and
+the end).
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| phase_spacing | 90 | 166.1 |
-| cds | 3 | 131.5 |
-| transfer | 1 | 81.6 |
-| front_stop | 3 | 65.2 |
-| line_stop | 3 | 54.3 |
-| dll_lock | 3 | 49.9 |
-| relock | 3 | 44.7 |
-| dll_range | 3 | 8.3 |
-| core_range (dll_core) | 3 | 4.1 |
-| cp_loop | 3 | 2.3 |
-| az_loop, comparator_delay, comparator_noise, logic_reset, ramp, switches | 16 | 1.6 |
+| phase_spacing | 90 | 51.3 |
+| cds | 3 | 42.1 |
+| transfer | 1 | 26.2 |
+| front_stop | 3 | 21.1 |
+| line_stop | 3 | 19.0 |
+| phase_spacing_second | 30 | 16.3 |
+| relock | 3 | 14.9 |
+| dll_lock | 3 | 14.3 |
+| dll_range | 3 | 2.8 |
+| core_range (dll_core) | 3 | 1.7 |
+| ramp | 3 | 1.1 |
+| cp_loop | 3 | 0.7 |
+| az_loop, comparator_delay, comparator_noise, logic_reset, switches | 13 | 0.4 |
 
-The whole CI is above its budget of 200 CPU-minutes, and a whole-column row
-(2248 to 2418 CPU-seconds, 37 to 40 CPU-minutes, in run F) above its 15. Both stand open in `signoff/pending` (`ci_budget`);
-the notes on the cost of the whole-column rows and on the lock search give what was tried.
+The whole run took 200.5 CPU-minutes, read as the host's busy time from /proc/stat,
+against a budget of 200, so it stands open in `signoff/pending` (`ci_budget`).
+/usr/bin/time, which counts only the processes that are waited for, reported 146. The
+file times add up to 212, because a run's span also holds time spent waiting for a
+core. A whole-column row took 725 to 757 CPU-seconds by ngspice's own figure (cds at
+three corners, the two rows of transfer), under the 15 CPU-minutes a row may take. On a
+host shared with other simulations the same rows took 37 to 40 CPU-minutes (run F).
+The notes on the cost of the whole-column rows and on the lock search give what was
+tried.
 
 ## Layout
 
@@ -95,7 +105,7 @@ core_range on the extraction, and applies a planted layout fault
 (`tests/faults/vbn_strap_via.patch`, a missing via on the bias strap) that LVS must
 catch. Every bench of signoff/haytap.toml that holds dll_core simulates Magic's
 extraction of it (capacitance only). The other blocks are simulated from their
-schematics and are not drawn yet.
+schematics and have no layout yet.
 
 ## Use
 

@@ -82,7 +82,7 @@ The benches on these loads (`signoff sim signoff/haytap.toml cds --corner CORNER
 
 transfer gives 0.8475 mW. A row still takes about 30 CPU-minutes on a loaded host, twice the 15 it may take.
 
-In run G (`.ci/run` in a clean clone of 915530e, 24 Dec 2026, extracted dll_core), with no other work on the 8-core host, the analysis times that ngspice reports for the five rows (cds at three corners, the two rows of transfer) were 852 to 882 CPU-seconds, within 1 % of their logs' file times.
+In run G (`.ci/run` in a clean clone of 915530e, 24 Dec 2026, extracted dll_core), with no other work on the 8-core host, the analysis times that ngspice reports for the five rows (cds at three corners, the two rows of transfer) were 852 to 882 CPU-seconds, within 1 % of their logs' file times. In run H (a clean clone of d6e783f, the same netlists) they were 725 to 757 CPU-seconds, so the same deck's CPU moves by about 15 % between runs on this host.
 
 ## Results
 
